@@ -1,0 +1,226 @@
+#!/usr/bin/env python3
+"""eff bench: power conversion efficiency at a 0.9 V cell, ratio 3x and 20 uW out."""
+
+import math
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure.spice import Corner, SimulationError, deck_body, figures, run_deck  # noqa: E402
+from measure.waves import MeasureError, efficiency, read_raw  # noqa: E402
+
+VPV = 0.9
+UNIT_C = 20e-12
+LEVELS = [ROOT / "spice" / "ag_conv.spice", ROOT / "spice" / "ag_core.spice"]
+TARGET_UW = 20.0
+WINDOW_UW = (19.0, 21.0)
+FULL_RUNS = 3
+LOAD_A = 100e-6
+VH, VL = 2.6, 2.4
+
+
+def oscillator_table(corner):
+    """Frequency of every oscillator code at this corner, from the osc bench's deck."""
+    text = run_deck(corner, "eff_osc", deck_body(ROOT / "benches" / "osc.spice"))
+    found = dict(figures(text))
+    try:
+        return [found[f"f{code}_khz"] * 1e3 for code in range(8)]
+    except KeyError as error:
+        raise SimulationError(f"oscillator run printed no {error}") from error
+
+
+STAGE = """
+* stage alone: VSC held, phases from a bench clock, every unit in
+Vpv vpv 0 {vpv}
+Vsc vsc 0 {vsc_mid}
+Vscd vscd 0 {vsc_mid}
+Vdd vdd 0 {vdd}
+Vp1 p1s 0 pulse(0 {vdd} {dead} 1n 1n {width} {period})
+Vp2 p2s 0 pulse(0 {vdd} {half_dead} 1n 1n {width} {period})
+Rp1 p1s ph1 1k
+Rp2 p2s ph2 1k
+Rp3 p2s ph23 1k
+Vzero zero 0 0
+Rc vdd cen 1k
+Xconv vpv vsc vscd vdd 0 ph1 ph2 ph23 zero cen cen cen cen cen cen cen ag_conv
+.tran 2n {stop} 0 20n
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+run
+meas tran iout avg i(vsc) from={start} to={stop}
+meas tran ipv avg i(vpv) from={start} to={stop}
+meas tran iscd avg i(vscd) from={start} to={stop}
+let pout = iout*{vsc_mid}
+let pdrive = -iscd*{vsc_mid}
+echo "stage_iout = $&iout"
+echo "stage_pdrive = $&pdrive"
+.endc
+"""
+
+
+def stage_factor(corner, frequency):
+    """R_out over R_SSL and the gate-drive power of the stage, full bank, VSC held at 2.5 V."""
+    period = 1 / frequency
+    dead = 10e-9
+    body = STAGE.format(vpv=VPV, vsc_mid=2.5, vdd=corner.vdd, dead=dead,
+                        half_dead=period / 2 + dead, width=period / 2 - 2 * dead,
+                        period=period, start=20 * period, stop=40 * period)
+    found = dict(figures(run_deck(corner, "eff_stage", body, LEVELS)))
+    current = found["stage_iout"]
+    if current <= 0:
+        raise SimulationError(f"stage delivers no current ({current:g} A)")
+    r_ssl = 2 / (8 * UNIT_C * frequency)
+    return (3 * VPV - 2.5) / current / r_ssl, found["stage_pdrive"]
+
+
+def predicted_uw(units, frequency, factor, drive_w, drive_f):
+    """Load power from the SSL model: P = VSC (3 VPV - VSC) / R_out less drive power."""
+    r_out = factor * 2 / (units * UNIT_C * frequency)
+    vsc = (VH + VL) / 2
+    return (vsc * (3 * VPV - vsc) / r_out - drive_w * frequency / drive_f) * 1e6
+
+
+CORE = """
+* whole core from a 0.9 V cell, ratio 3x, code ({c}, {f})
+Vpv pvs 0 {vpv}
+Rpv pvs vpv 2
+Cin vpv 0 10n
+Vdd vdds 0 {vdd}
+Rdd vdds vdd 1
+Vvh vhs 0 {vh}
+Rvh vhs vh 1k
+Vvl vls 0 {vl}
+Rvl vls vl 1k
+Cbuff vsc 0 2n
+Vsca vsc vsca 0
+Vscd vsc vscd 0
+Bload vsc 0 i = {load}/(1+exp(-(v(dump)-{vdd}/2)/0.03))
+* power-down released at 1 us, so the bias starts as it does on a wake
+Vpd pds 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+Rpd pds pd 1k
+Rrsel 0 rsel 1k
+{codes}
+Xdut vpv vsc vsca vscd vdd 0 vh vl pd rsel f0 f1 f2 c0 c1 c2 c3 c4 c5 c6 dump ag_core
+.ic v(vsc)={vsc0} v(vpv)={vpv} v(xdut.xconv.c1t)={vpv} v(xdut.xconv.c2t)={vpv}
++ v(xdut.xconv.c1b)=0 v(xdut.xconv.c2b)=0
+.tran 5n {stop} 0 20n
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save v(vsc) v(vpv) v(dump) i(vpv) i(vdd) i(vvh) i(vvl) i(vsca) i(vscd)
+run
+write {raw} v(vsc) v(vpv) v(dump) i(vpv) i(vdd) i(vvh) i(vvl) i(vsca) i(vscd)
+.endc
+"""
+
+
+def code_sources(c, f, vdd):
+    lines = []
+    for bit in range(3):
+        level = vdd if (f >> bit) & 1 else 0
+        lines.append(f"Vf{bit} f{bit}s 0 {level}\nRf{bit} f{bit}s f{bit} 1k")
+    for unit in range(7):
+        level = vdd if unit < c else 0
+        lines.append(f"Vc{unit} c{unit}s 0 {level}\nRc{unit} c{unit}s c{unit} 1k")
+    return "\n".join(lines)
+
+
+def full_run(corner, c, f, expected_uw):
+    """Simulate ag_core with its load until three T_R periods after the first dump."""
+    t_r = 2e-9 * 0.2 * 2.5 / max(expected_uw * 1e-6, 5e-6)
+    stop = 4.2 * t_r + 15e-6
+    raw = corner.folder / f"eff_core_{c}_{f}.raw"
+    body = CORE.format(c=c, f=f, vpv=VPV, vdd=corner.vdd, vh=VH, vl=VL, load=LOAD_A,
+                       codes=code_sources(c, f, corner.vdd), vsc0=2.57, stop=stop, raw=raw)
+    run_deck(corner, f"eff_core_{c}_{f}", body, LEVELS)
+    names = ["v(vsc)", "v(vpv)", "v(dump)", "i(vpv)", "i(vdd)", "i(vvh)", "i(vvl)",
+             "i(vsca)", "i(vscd)"]
+    waves = read_raw(raw, names)
+    vsc = waves["v(vsc)"]
+    dump = waves["v(dump)"]
+    load = vsc * LOAD_A / (1 + _exp(-(dump - corner.vdd / 2) / 0.03))
+    supplies = {
+        "vpv": -waves["i(vpv)"] * VPV,
+        "vdd": -waves["i(vdd)"] * corner.vdd,
+        "vh": -waves["i(vvh)"] * VH,
+        "vl": -waves["i(vvl)"] * VL,
+    }
+    eff, p_load, drawn, (start, stop_t) = efficiency(waves["time"], dump, corner.vdd / 2,
+                                                      load, supplies, periods=2)
+    inside = (waves["time"] >= start) & (waves["time"] <= stop_t)
+    from measure.waves import window_mean
+    drive = window_mean(waves["time"], waves["i(vscd)"] * vsc, start, stop_t)
+    comparator = window_mean(waves["time"], waves["i(vsca)"] * vsc, start, stop_t)
+    vpv_mean = window_mean(waves["time"], waves["v(vpv)"], start, stop_t)
+    return {
+        "eff_pct": 100 * eff,
+        "pout_uw": 1e6 * p_load,
+        "vpv_v": vpv_mean,
+        "vsc_min_v": float(vsc[inside].min()),
+        "vsc_max_v": float(vsc[inside].max()),
+        "p_vpv_uw": 1e6 * drawn["vpv"],
+        "p_vdd_uw": 1e6 * drawn["vdd"],
+        "p_ref_uw": 1e6 * (drawn["vh"] + drawn["vl"]),
+        "p_drive_uw": 1e6 * drive,
+        "p_comp_uw": 1e6 * comparator,
+        "loss_stage_uw": 1e6 * (drawn["vpv"] - p_load - drive - comparator),
+        "t_r_us": 1e6 * (stop_t - start) / 2,
+    }
+
+
+def _exp(values):
+    import numpy as np
+    return np.exp(np.clip(values, -60, 60))
+
+
+def main():
+    corner = Corner()
+    table = oscillator_table(corner)
+    f_ref = min(table, key=lambda hz: abs(hz - 520e3))
+    factor, drive_w = stage_factor(corner, f_ref)
+    print(f"osc_table_khz = {' '.join(f'{hz / 1e3:.1f}' for hz in table)}".replace(" = ", ": "))
+    print(f"stage_factor = {factor:.4f}")
+
+    tried = set()
+    best = None
+    for attempt in range(FULL_RUNS):
+        candidates = []
+        for f, frequency in enumerate(table):
+            for c in range(8):
+                if (c, f) in tried:
+                    continue
+                guess = predicted_uw(c + 1, frequency, factor, drive_w, f_ref)
+                candidates.append((abs(guess - TARGET_UW), c, f, guess))
+        if not candidates:
+            break
+        _, c, f, guess = min(candidates)
+        tried.add((c, f))
+        print(f"code: c {c} f {f}, predicted {guess:.2f} uW")
+        result = full_run(corner, c, f, guess)
+        print(f"code: c {c} f {f}, simulated {result['pout_uw']:.2f} uW")
+        if best is None or abs(result["pout_uw"] - TARGET_UW) < abs(best[2]["pout_uw"] - TARGET_UW):
+            best = (c, f, result)
+        if WINDOW_UW[0] <= result["pout_uw"] <= WINDOW_UW[1]:
+            break
+        factor *= guess / result["pout_uw"]
+
+    c, f, result = best
+    print(f"code_c = {c}")
+    print(f"code_f = {f}")
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}")
+    if not WINDOW_UW[0] <= result["pout_uw"] <= WINDOW_UW[1]:
+        print(f"no code gave {WINDOW_UW[0]}-{WINDOW_UW[1]} uW in {len(tried)} runs", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, MeasureError, OSError) as error:
+        print(f"eff: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,83 @@
+* ag_osc frequency per code and power at the top code
+* Each code is a fresh run from PD release; periods are taken after 6 us,
+* once ag_bias has settled.
+.param code=0
+.param b0={vdd*(code-2*floor(code/2))}
+.param b1={vdd*(floor(code/2)-2*floor(code/4))}
+.param b2={vdd*floor(code/4)}
+
+* supplies, osc on its own source for power
+Vdd vdd 0 {vdd}
+Vddo vddo 0 {vdd}
+Vsc vsc 0 {vsc}
+
+* bias, comparator branch returned to VSC
+X0 vdd 0 vsc pd ib vsc ag_bias
+
+* code and PD through source resistance
+Vf0 f0s 0 {b0}
+Vf1 f1s 0 {b1}
+Vf2 f2s 0 {b2}
+Vpd pds 0 PWL(0 {vdd} 200n {vdd} 201n 0)
+Rf0 f0s f0 10k
+Rf1 f1s f1 10k
+Rf2 f2s f2 10k
+Rpd pds pd 10k
+
+* PD and CLK wire load estimates
+Cpd pd 0 5f
+Cclk clk 0 5f
+
+X1 vddo 0 ib pd f0 f1 f2 clk ag_osc
+
+* next stage
+X2 vdd 0 clk 0 0 ph1 ph2 ph2_3x ph2_2x ag_nov
+
+.option method=gear reltol=1e-4 rshunt=1e12
+
+.control
+set num_threads=1
+let code = 0
+set prev = 0
+set rmin = 10
+set rmax = 0
+while code < 8
+  alterparam code = $&code
+  reset
+  let period = 0.77u * 1.39^(7 - code)
+  let tstop = 6u + 7 * period
+  let tstep = period / 400
+  tran $&tstep $&tstop
+  meas tran tfirst when v(clk)=0.5 rise=1
+  meas tran ta when v(clk)=0.5 rise=1 td=6u
+  meas tran tb when v(clk)=0.5 rise=4 td=6u
+  let fk = 3 / (tb - ta) / 1e3
+  echo f{$&code}_khz = $&fk
+  if code = 0
+    meas tran pdclk max v(clk) from=20n to=190n
+    echo "pd_clk_max_v = $&pdclk"
+    let tstart = (tfirst - 0.2u) * 1e6
+    echo "t_osc_start_us = $&tstart"
+  end
+  if code > 0
+    let ratio = fk / $prev
+    if ratio < $rmin
+      set rmin = $&ratio
+    end
+    if ratio > $rmax
+      set rmax = $&ratio
+    end
+  end
+  set prev = $&fk
+  if code = 7
+    meas tran iosc avg i(vddo) from=ta to=tb
+    meas tran vo avg v(vddo) from=ta to=tb
+    let posc = -iosc * vo * 1e6
+    echo "p_osc_uw = $&posc"
+  end
+  let code = code + 1
+end
+echo "ratio_min = $rmin"
+echo "ratio_max = $rmax"
+.endc
+.end

@@ -1,0 +1,104 @@
+Design review of the plan
+=========================
+
+The plan was reviewed once before design work, by reviewers who had only the specification and
+the plan. They worked concrete cases by hand (headroom, range, stability and start-up at the
+worst corner, the search's sequences, the CPU time of the longest run) and reported only faults
+they could show with a failing case. A second read of the plan later added six cases (S1 to S6
+below). Every fault was fixed in the plan without easing a limit. The last column says which
+test or run covers the fault and whether it exists in this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR1
+     - A frequency step from (c 7, f) to (c 0, f+1) cuts C·f to 1.39/8, so at 600 lux the count
+       jumps from 133 to 443, the search backs off to (7, 0) and never leaves f = 0.
+     - high
+     - A frequency step restarts the bank at c = 5 (6 units × 1.39 > 8), so C·f rises at every
+       step. The oscillator's adjacent ratio stays within 1.34 to 1.45 at every corner. Back-off
+       after a frequency step returns to (7, f − 1).
+     - logic bench case with the optimum at f ≥ 2, C·f checked along the path (exists);
+       oscillator ratios in the osc bench at every corner (exists); model at 450 and 600 lux
+       (not yet, ag_model bench)
+   * - DR2
+     - A fixed-ratio converter pulls VPV below the cell's MPP, so cell power at lock is 88 to 92%
+       of the MPP even with a perfect search.
+     - high
+     - Tracking is delivered power at the locked code over the best of all 64 codes, the
+       quantity T_R measures. The cell-side ratio is printed beside it and gates nothing.
+     - model bench sweeping all 64 codes per light level and corner (not yet)
+   * - DR3
+     - Charge arrives in ph2 packets, so every T_R is a whole number of switching periods
+       (3 to 10 at 600 lux), and a narrow tie band stops the search on a rising slope.
+     - high
+     - The previous-count register keeps the shortest count, and the tie band is 1.5 switching
+       periods of the lower frequency of the two codes plus one count. ag_model moves charge
+       packet by packet with the oscillator's phase free against CLK.
+     - logic bench case with counts dithered by one switching period (exists); transistor T_R
+       run at 600 lux and model runs over phase seeds (not yet)
+   * - DR4
+     - A binary capacitor bank at constant current gives linear period steps (ratios 1.15 to
+       2.29), which breaks DR1's wrap and leaves no code near 20 µW at 0.9 V.
+     - high
+     - The 3-bit code is decoded to seven unequal capacitors for ×1.39 period steps, 130 kHz to
+       1.3 MHz at tt.
+     - osc bench prints each code's frequency and the adjacent ratios at every corner, with the
+       project's own rows on the ratios (exists); eff bench fails when no code gives 19 to 21 µW
+       (exists)
+   * - DR5
+     - At a search start or a power-down release VPV floats up to 1.9 V. The 3x stack then
+       reaches 5.3 V, PMOS drains on C2's top sit above their wells, and disabled bank-2 plates
+       reach 3.8 V.
+     - high
+     - PMOS switches on nodes that can pass VSC (C2 top and bank 2's units) sit on a well
+       selector, max(VSC, node). The capacitance code is retimed on the rising edge of ph2.
+     - stress run of ag_core at 600 lux, ss_cold and ff_hot, printing junction forward bias and
+       peak device voltage (not yet)
+   * - DR6
+     - Single-device unit switches cannot pass the cell range, so a bank collapses to one unit at
+       ss_cold.
+     - high
+     - Transmission gates for every unit switch and every switch on a VPV-level node.
+     - ron bench at VPV 0.9, 1.15, 1.3 and 1.4 V and VSC 2.4 and 2.6 V (exists, a make target);
+       eff bench at ss_cold (exists)
+   * - DR7
+     - The efficiency budget did not close: bank 2's plates swing 2·VPV, and a 1/10 switch rule
+       left R_out 15% above R_SSL.
+     - high
+     - Budget redone with bank 2's Metal5 plate on its top node and switches sized for R_out
+       near R_SSL at the 20 µW code: about 75% at tt.
+     - eff bench prints the loss breakdown (exists); a run without plate capacitors (not yet)
+   * - DR8
+     - A beta multiplier on rhigh moves its current ×0.61 at ss_cold, so no code reaches 20 µW.
+     - medium
+     - The bias resistor is rppd, and the top oscillator code is about 1.3 MHz at tt.
+     - osc and eff benches at ss_cold (exist)
+   * - DR9
+     - Power-down during a dump leaves DUMP high, and the load drains Cbuff until nothing can wake.
+       Power-down during a count adds about 480 counts.
+     - high
+     - Power-down forces DUMP low in the 1.2 V domain and the comparator's reference to VH, and
+       abandons the count. Release restarts the settle at the same code.
+     - wake bench enters power-down 1 µs into a dump and releases it after 1 ms at every corner
+       (exists); logic bench with power-down pulses during settle and count (exists)
+   * - DR10
+     - A second search compares its first count with the last count of the one before, and backs
+       off from its first code.
+     - medium
+     - TRIG and reset load the previous count with all ones. The TRIG synchroniser and the
+       clock-gate enable run on the ungated clock.
+     - logic bench with back-to-back searches and TRIG mid-search, Icarus reset test releasing
+       RST_N mid-count (exist)
+   * - DR11
+     - A T_R run settled from cold takes 4.2 ms of simulated time, 25 to 50 minutes a corner.
+     - medium
+     - Transistor T_R and efficiency runs start near steady state from initial conditions, and
+       the efficiency code comes from block runs.
+     - CI prints each bench's wall time (exists)

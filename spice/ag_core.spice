@@ -1,0 +1,26 @@
+* ag_core: converter, clocking, comparator and bias
+
+.subckt ag_core VPV VSC VSCA VSCD VDD VSS VH VL PD RSEL F0 F1 F2
++ C0 C1 C2 C3 C4 C5 C6 DUMP
+
+* bias and comparator
+XBIAS VDD VSS VSCA PD IBO IBC ag_bias
+XCOMP VSCA VDD VSS VH VL IBC PD DUMP ag_comp
+
+* clocking
+XOSC VDD VSS IBO PD F0 F1 F2 CK ag_osc
+XNOV VDD VSS CK RSEL PD PH1 PH2 PH2_3X PH2_2X ag_nov
+
+* capacitance code retimed on the rising edge of ph2, so a bank unit never
+* changes while the banks are being charged in parallel (DR5)
+XR0 CE0 CN0 PH2 C0 VDD VDD VSS sg13g2_dfrbp_1
+XR1 CE1 CN1 PH2 C1 VDD VDD VSS sg13g2_dfrbp_1
+XR2 CE2 CN2 PH2 C2 VDD VDD VSS sg13g2_dfrbp_1
+XR3 CE3 CN3 PH2 C3 VDD VDD VSS sg13g2_dfrbp_1
+XR4 CE4 CN4 PH2 C4 VDD VDD VSS sg13g2_dfrbp_1
+XR5 CE5 CN5 PH2 C5 VDD VDD VSS sg13g2_dfrbp_1
+XR6 CE6 CN6 PH2 C6 VDD VDD VSS sg13g2_dfrbp_1
+
+* power stage
+XCONV VPV VSC VSCD VDD VSS PH1 PH2 PH2_3X PH2_2X CE0 CE1 CE2 CE3 CE4 CE5 CE6 ag_conv
+.ends ag_core

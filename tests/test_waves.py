@@ -1,0 +1,165 @@
+import numpy as np
+import pytest
+
+from measure.waves import (MeasureError, crossings, dead_times, dump_high_times,
+                           dump_periods, efficiency, read_raw, window_mean)
+
+TRACES = ["v(dump)", "v(pload)", "v(ppv)", "v(pvdd)"]
+
+
+# raw files
+
+def test_reads_synthetic_raw(synthetic_raw):
+    waves = read_raw(synthetic_raw, TRACES)
+    assert waves["time"][-1] == pytest.approx(300e-6)
+    assert waves["v(ppv)"] == pytest.approx(30e-6)
+
+
+def test_truncated_raw_fails(synthetic_raw, tmp_path):
+    data = synthetic_raw.read_bytes()
+    cut = tmp_path / "cut.raw"
+    cut.write_bytes(data[: len(data) * 2 // 3])
+    with pytest.raises(MeasureError, match="truncated|unreadable"):
+        read_raw(cut, TRACES)
+
+
+def test_header_only_raw_fails(synthetic_raw, tmp_path):
+    data = synthetic_raw.read_bytes()
+    cut = tmp_path / "header.raw"
+    cut.write_bytes(data[: data.index(b"Binary:") + 8])
+    with pytest.raises(MeasureError):
+        read_raw(cut, TRACES)
+
+
+def test_garbled_raw_fails(tmp_path):
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_bytes(b"Title: nothing useful\nPlotname: ???\n\x00\x13\x37" * 40)
+    with pytest.raises(MeasureError):
+        read_raw(garbled, TRACES)
+
+
+def test_missing_trace_fails(synthetic_raw):
+    with pytest.raises(MeasureError, match="no trace"):
+        read_raw(synthetic_raw, ["v(dump)", "v(nowhere)"])
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no raw file"):
+        read_raw(tmp_path / "absent.raw", TRACES)
+
+
+# T_R and efficiency with known answers
+
+def test_t_r_from_synthetic_raw(synthetic_raw):
+    waves = read_raw(synthetic_raw, TRACES)
+    edges, periods = dump_periods(waves["time"], waves["v(dump)"], 0.6)
+    assert len(edges) == 6
+    assert edges[0] == pytest.approx(10.005e-6, rel=1e-3)
+    assert periods == pytest.approx(50e-6, rel=1e-4)
+    highs = dump_high_times(waves["time"], waves["v(dump)"], 0.6)
+    assert highs == pytest.approx(5.01e-6, rel=1e-3)
+
+
+def test_efficiency_from_synthetic_raw(synthetic_raw):
+    waves = read_raw(synthetic_raw, TRACES)
+    eff, p_load, drawn, window = efficiency(
+        waves["time"], waves["v(dump)"], 0.6, waves["v(pload)"],
+        {"vpv": waves["v(ppv)"], "vdd": waves["v(pvdd)"]})
+    assert p_load == pytest.approx(25.05e-6, rel=2e-3)
+    assert drawn["vpv"] == pytest.approx(30e-6, rel=1e-6)
+    assert drawn["vdd"] == pytest.approx(2e-6, rel=1e-3)
+    assert eff == pytest.approx(25.05 / 32, rel=2e-3)
+    assert window[1] - window[0] == pytest.approx(100e-6, rel=1e-4)
+
+
+def test_efficiency_needs_whole_periods():
+    time = np.linspace(0, 60e-6, 601)
+    dump = np.where((time > 10e-6) & (time < 15e-6), 1.2, 0.0)
+    with pytest.raises(MeasureError, match="rising edges"):
+        efficiency(time, dump, 0.6, dump, {"vpv": np.ones_like(time)})
+
+
+def test_efficiency_takes_whole_periods_only():
+    # a partial period at the end with a large load must not count
+    time = np.linspace(0, 130e-6, 13001)
+    phase = (time - 5e-6) % 40e-6
+    dump = np.where((time >= 5e-6) & (phase < 4e-6), 1.2, 0.0)
+    load = np.where(dump > 0.6, 100e-6, 0.0)
+    load[time > 126e-6] = 1.0
+    eff, p_load, _, _ = efficiency(time, dump, 0.6, load, {"vpv": np.full_like(time, 20e-6)})
+    assert p_load == pytest.approx(10e-6, rel=1e-2)
+    assert eff == pytest.approx(0.5, rel=1e-2)
+
+
+def test_window_mean_rejects_window_outside_record():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(MeasureError):
+        window_mean(time, time, 0.5, 1.5)
+
+
+def test_crossings_direction():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    values = np.array([0.0, 1.0, 0.0, 1.0])
+    assert crossings(time, values, 0.5, +1) == pytest.approx([0.5, 2.5])
+    assert crossings(time, values, 0.5, -1) == pytest.approx([1.5])
+
+
+# dead time
+
+def _gate(time, on_at, off_at, vsc=2.5, edge=1e-9, nmos=True):
+    """A gate net that switches its device on at on_at and off at off_at."""
+    level = np.zeros_like(time)
+    for t_on, t_off in zip(on_at, off_at):
+        rise = np.clip((time - t_on) / edge, 0, 1)
+        fall = np.clip((time - t_off) / edge, 0, 1)
+        level += rise - fall
+    values = vsc * np.clip(level, 0, 1)
+    return values if nmos else vsc - values
+
+
+TIME = np.linspace(0, 4e-6, 400001)
+
+
+def test_dead_time_off_then_on():
+    ph1 = _gate(TIME, [0.1e-6, 2.1e-6], [1.0e-6, 3.0e-6])
+    ph2 = _gate(TIME, [1.012e-6, 3.012e-6], [1.9e-6, 3.9e-6])
+    gaps = dead_times(TIME, [(ph1, True)], [(ph2, True)], 1.25)
+    assert gaps == pytest.approx([12e-9, 12e-9], abs=0.05e-9)
+
+
+def test_dead_time_overlap_is_negative():
+    ph1 = _gate(TIME, [0.1e-6], [1.0e-6])
+    ph2 = _gate(TIME, [0.995e-6], [1.9e-6])
+    gaps = dead_times(TIME, [(ph1, True)], [(ph2, True)], 1.25)
+    assert gaps[0] == pytest.approx(-5e-9, abs=0.05e-9)
+
+
+def test_dead_time_takes_latest_off_and_each_on():
+    # two gates end the phase 3 ns apart, in both orders; PMOS gates turn on falling
+    n_late = _gate(TIME, [0.1e-6], [1.003e-6])
+    p_early = _gate(TIME, [0.1e-6], [1.000e-6], nmos=False)
+    on_n = _gate(TIME, [1.020e-6], [1.9e-6])
+    on_p = _gate(TIME, [1.015e-6], [1.9e-6], nmos=False)
+    gaps = dead_times(TIME, [(n_late, True), (p_early, False)],
+                      [(on_n, True), (on_p, False)], 1.25)
+    assert sorted(gaps) == pytest.approx([12e-9, 17e-9], abs=0.05e-9)
+    swapped = dead_times(TIME, [(p_early, False), (n_late, True)],
+                         [(on_p, False), (on_n, True)], 1.25)
+    assert sorted(swapped) == pytest.approx([12e-9, 17e-9], abs=0.05e-9)
+
+
+def test_dead_time_wrong_polarity_is_caught():
+    # a PMOS gate read as NMOS gives the wrong edges and a different answer
+    p_off = _gate(TIME, [0.1e-6], [1.0e-6], nmos=False)
+    on_n = _gate(TIME, [1.010e-6], [1.9e-6])
+    right = dead_times(TIME, [(p_off, False)], [(on_n, True)], 1.25)
+    wrong = dead_times(TIME, [(p_off, True)], [(on_n, True)], 1.25)
+    assert right[0] == pytest.approx(10e-9, abs=0.05e-9)
+    assert abs(wrong[0] - right[0]) > 100e-9
+
+
+def test_dead_time_gate_that_never_switches_fails():
+    flat = np.zeros_like(TIME)
+    on_n = _gate(TIME, [1.010e-6], [1.9e-6])
+    with pytest.raises(MeasureError, match="never switches"):
+        dead_times(TIME, [(flat, True)], [(on_n, True)], 1.25)

@@ -1,0 +1,188 @@
+# Bias and hysteresis comparator
+
+## ag_bias
+
+The bias is a beta multiplier on VDD. MN1 and MN2 (eight units of MN1) run in weak inversion, so
+the core current is n·Ut·ln 8 across R1, an rppd resistor of about 0.83 MΩ (w = 0.5 µm,
+l = 80 µm, 19 bends). We chose rppd over rhigh because rhigh would move the current by x0.61 at
+ss_cold and x1.84 at ff_hot. The PMOS mirror MP1/MP2 is 4 µm long to keep the VDD dependence
+down.
+
+Two copies of MN1 give the outputs. MN5 sinks IB_OSC through the hv NMOS MN10, and MN6 sinks
+IB_COMP through the hv NMOS MN7, whose drain sits near VSC. Both cascodes take PDB on their
+gates, so they also act as the power-down switches. MN5 and MN6 sit at 0.35 V to 0.6 V of drain
+voltage while MN1 sits at 0.2 V, and the lv NMOS has enough drain-induced barrier lowering that the
+outputs run about 1.2 times the core current. R1 was therefore set for 100 nA at the outputs, not
+in the core.
+
+Start-up uses KICK, which C1 (a 4 µm x 4 µm cap_cmim) holds low while VDD ramps. While KICK is
+low, MP4 injects current into NG. Once the core conducts, MP5 copies its current into KICK, which
+rises to VDD and turns MP4 off, so the start-up branch carries no current afterwards.
+
+PD (active high) pulls NG low (MN3) and PG to VDD (MP7), opens the MN2 branch (MN9) and the
+outputs (MN10, MN7), opens the kick path (MP3) and resets KICK (MN4) so that the next release
+starts the core again. The lv devices leak too much at 85 °C to be trusted as power-down
+switches, which is why every cut in the current path is an hv NMOS. The VSC pin has no connection
+inside ag_bias. It is kept so that the interface stays the same for every block.
+
+| pin | dir | function |
+|---|---|---|
+| VDD, VSS | supply | 1.1 to 1.3 V |
+| VSC | supply | not used inside the cell |
+| PD | in | power-down, active high, 1.2 V domain |
+| IB_OSC | out | 100 nA sink for the diode-connected lv PMOS in ag_osc |
+| IB_COMP | out | 100 nA sink for the diode-connected hv PMOS in ag_comp, drain at VSC level |
+
+## ag_comp
+
+The comparator runs from VSC and compares VSC with REF, which is VH while DUMP is low and VL while
+DUMP is high. MSH and MSL are the reference switches. Their shared well sits on VH, the highest
+reference, so no junction is forward biased and VH and VL only supply leakage (below 3 pA). Two
+matched source followers shift VSC (MF1) and REF (MF2) down by about 0.9 V to FS and FR, so the
+NMOS pair has room for its PMOS load above it.
+
+The first stage is an NMOS pair (M1, M2) with a PMOS mirror load (M3, M4), output A. The second
+stage is M5 against the sink M6, and a NOR with PDH gives COMP, followed by COMPB. The IB diode
+(MB1) sets a 25 nA unit through MB2 and MB3, and every sink is a multiple of it.
+
+Most of the threshold error comes from the time that A needs to travel from where it rests to the
+level where M5 trips, because the only current available near the threshold is gm·ΔV of the
+pair. Two clamps keep A close to that level:
+- MC1 is a weak copy of the load (one thirteenth of M4's W/L), so it holds A about 0.1 V below its
+  trip level while VSC is below the reference and stays almost off at balance.
+- MC2 limits A from above. Its gate comes from two PMOS diodes (MD1, MD2) below VSC, so the clamp
+  level follows the PMOS load over the corners.
+
+The falling crossing at VL comes at 50 mV/µs, five times the rising slope, so we raise the bias
+while DUMP is high. MT2 adds 350 nA of tail current and MF5 and MF7 add 75 nA to each follower,
+all switched by COMP. A dump lasts about 4 µs, so the extra charge costs little on average
+(about 0.05 µA at 20 µW out, T_R near 50 µs).
+
+COMP drives an hv inverter on VDD (M13, M14), which shifts it down without static current, and an
+lv NOR with PD gives DUMP. PD is shifted up by a cross-coupled pair (M21 to M24) to PDH and PDHB.
+PDH forces COMP low, which selects VH and turns DUMP off, and PD also gates DUMP directly in the
+1.2 V domain. In power-down M25 parks IB at VSC and M26 parks NB at VSS. Without them, leakage
+through the off ag_bias output left NB at 0.47 V and the comparator drew about 9 nA.
+
+| pin | dir | function |
+|---|---|---|
+| VSC | supply | 2.0 to 2.6 V, also the compared input |
+| VDD, VSS | supply | 1.2 V domain for DUMP and PD |
+| VH, VL | in | bench references, 2.6 V and 2.4 V |
+| IB | in | 100 nA from ag_bias IB_COMP (ag_comp holds the diode) |
+| PD | in | power-down, active high, 1.2 V domain |
+| DUMP | out | high from VSC ≥ VH until VSC ≤ VL, 0/VDD |
+
+## Benches
+
+`benches/hyst.spice` biases ag_comp from ag_bias and feeds VSC through 10 Ω. VSC starts at 2.35 V,
+below VL, so only DUMP low is a consistent starting state. It then rises to 2.65 V at 10 mV/µs,
+holds for 2 µs and falls back at 50 mV/µs. VH and VL come through 1 kΩ each. DUMP drives an lv
+inverter and a 2 fF wire load estimate. The trip points are the VSC values at the first DUMP
+rising edge on the way up and at the first falling edge on the way down, and the bench prints
+their distance from 2.6 V and 2.4 V as magnitudes (`vh_err_mv`, `vl_err_mv`).
+
+`benches/startup.spice` loads IB_OSC with the lv PMOS diode of ag_osc (0.3 µm x 0.5 µm) and
+IB_COMP with the four hv PMOS units of ag_comp's MB1, and the hyst bench uses the same oscillator
+load. VDD ramps from 0 to {vdd} in 100 µs and PD is high from 150 µs to 200 µs. Started means both
+output currents within 10% of their final value. For the ramp, the time counts from VDD at 90% of
+its final value and is printed as 0 when the currents are already there. With this core they are,
+because the bias runs from about 0.6 V and follows VDD. A 1 ms ramp at ss_cold and ff_hot was also
+run once outside signoff and started the same way.
+
+## Results
+
+All figures are from the schematic netlists. The hyst rows ran with 50 fixed-seed mismatch
+samples at each corner.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| vh_err_mv, nominal | 6.9 | 8.2 | 6.1 |
+| vl_err_mv, nominal | 12.2 | 13.9 | 11.0 |
+| vh_err_mv, worst of 50 samples | 16.6 | 18.0 | 15.7 |
+| vl_err_mv, worst of 50 samples | 17.9 | 19.8 | 16.6 |
+| t_start_us, VDD ramp | 0 | 0 | 0 |
+| t_start_us, PD release | 1.32 | 1.60 | 0.90 |
+| IB_OSC (nA) | 99.6 | 65.7 | 147.6 |
+| IB_COMP (nA) | 99.9 | 66.0 | 148.0 |
+| bias core from VDD (nA) | 167 | 121 | 253 |
+| ag_comp from VSC, DUMP low (nA) | 267 | 177 | 395 |
+| ag_comp from VSC, DUMP high (nA) | 950 | 609 | 1215 |
+
+Power-down leakage at ff_hot is 2.9 nA for ag_bias and ag_comp together, with the DUMP load and
+the oscillator's diode load included (VH and VL below 0.1 nA). At tt the bias core draws 0.20 µW
+and the comparator 0.67 µW from VSC while DUMP is low, which includes the 100 nA of IB_COMP. DUMP
+stays low while VSC rises from 1.8 V to 2.5 V at every corner. PD asserted during a dump takes
+DUMP low within 0.1 µs and holds REF at VH, and after release DUMP stays low with VSC at 2.5 V.
+
+The rows were run with:
+
+    signoff sim build/dev/biascomp.toml hyst --corner tt
+    signoff sim build/dev/biascomp.toml hyst --corner ss_cold
+    signoff sim build/dev/biascomp.toml hyst --corner ff_hot
+    signoff sim build/dev/biascomp.toml startup --corner tt
+    signoff sim build/dev/biascomp.toml startup --corner ss_cold
+    signoff sim build/dev/biascomp.toml startup --corner ff_hot
+
+The nominal rows come from the same command with `--samples 0`. The currents, the leakage and the
+checks at low VSC and in power-down came from transient runs of the same netlists with extra
+probes, outside signoff.
+
+The crossings below were run once without mismatch, outside signoff, with the kit's corner
+libraries.
+
+| process, temperature, VDD, passives | vh_err_mv | vl_err_mv | t_start_us, PD release |
+|---|---|---|---|
+| ff, 85 °C, 1.1 V, bcs | 6.6 | 11.5 | 0.64 |
+| ss, −20 °C, 1.1 V, bcs | 7.0 | 12.6 | 1.42 |
+| ss, 85 °C, 1.1 V, wcs | 8.0 | 13.7 | 1.28 |
+| ff, −20 °C, 1.3 V, wcs | 7.0 | 12.0 | 1.38 |
+| sf, 27 °C, 1.2 V, typical | 7.1 | 12.4 | 1.35 |
+| fs, 27 °C, 1.2 V, typical | 6.9 | 12.0 | 1.27 |
+
+## Design failures met
+
+**Output current above target.** In the first cut the outputs ran 1.3 to 1.45 times the core
+current, because the lv NMOS drain voltages differed (0.2 V against 0.8 V). Longer devices
+(8 µm) and cascoded outputs at equal drain voltage brought this to 1.2, and R1 is sized for the
+outputs.
+
+**Power-down leakage.** The first power-down drew 57 nA from VDD and 13 nA from VSC at ff_hot,
+mostly through MN2 (eight lv units at Vgs = 0) and the output mirrors. The current paths are now
+cut by hv NMOS devices, which leave 0.5 nA.
+
+**Start-up overshoot.** On PD release the kick device pushed the outputs to 2 µA for about 1 µs.
+A weaker MP4 and a smaller C1 keep the peak near 2.8 times the final value, and the currents
+settle in 1.3 µs.
+
+**Slow first stage.** The plain two-stage comparator tripped 19 mV late at VH and 31 mV late at VL
+at tt, because A rested near a rail and had to travel about 1 V on gm·ΔV. The clamps on A and the
+raised bias while DUMP is high brought this to 7 mV and 12 mV.
+
+**Clamp that loaded A.** An NMOS clamp with its gate on VSC conducted a few nA at balance, which
+cut the gain and moved the VH trip. It was replaced by MC1, a weak copy of the PMOS load.
+
+**Clamp that did not track.** An upper clamp with its gate on FS held A below the M5 trip level at
+ff_hot, because FS follows the NMOS and A follows the PMOS. DUMP rose only at the top of the ramp,
+50 mV late, and chattered. The gate now comes from the MD1/MD2 stack, which follows the PMOS.
+
+**Chatter after the VH trip.** Larger followers and input pair (for lower offset) made DUMP toggle
+three times at the VH crossing, most likely because the heavier FR settles slowly after REF
+switches. We kept a 4 µm x 4 µm pair and made only the followers longer, since their gates sit on
+low-impedance nodes.
+
+**Diode-loaded first stage.** A symmetrical stage with diode loads and a bleed current was tried to
+limit the swing of A. The long PMOS mirror gates made the diode nodes as slow as the node they
+replaced (23 mV at VL, tt), so the mirror-load stage with clamps was kept.
+
+**Comparator bias in power-down.** With ag_bias off, IB still settled 0.35 V below VSC and the
+comparator drew about 9 nA. M25 and M26 now park IB and NB.
+
+## Open points
+
+- The bias current moves by x0.66 at ss_cold and x1.48 at ff_hot (PTAT core, rppd and the output
+  drain voltage). The comparator meets its rows with this spread, but the oscillator sees it too.
+- IB_OSC follows VDD by about 60%/V (86 nA at 0.96 V, 100 nA at 1.2 V).
+- The crossings ran without mismatch only.
+- While DUMP is high the comparator draws 0.95 µA from VSC at tt. Its average depends on the dump
+  duty, about 0.32 µA at 20 µW out and more at high light.
