@@ -6,11 +6,15 @@ Vsc vsc 0 {vsc}
 Vls vls 0 {vsc}
 Vvh vhs 0 2.6
 Rvh vhs vh 1k
+Cvh vh 0 10p
 Vvl vlsrc 0 2.4
 Rvl vlsrc vl 1k
+Cvl vl 0 10p
 * power-down released at 1 us, so the bias starts as it does on a wake
 Vpd pds 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 Rpd pds pd 1k
+* PD wire load estimate
+Cpd pd 0 5f
 Rrsel 0 rsel 1k
 Rf0 vdd f0 1k
 Rf1 vdd f1 1k
@@ -32,7 +36,7 @@ Xl4 vdd vls 0 ph22 l4 l4b ag_ls
 .tran 2n 60u 0 5n
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 rshunt=1e12
 save v(vdd) v(vsc) v(vh) v(vl) v(ck) v(dump) i(vdd) i(vsc) i(vvh) i(vvl)
 run
 meas tran idd avg i(vdd) from=20u to=60u

@@ -8,6 +8,8 @@ Vpv pv 0 0.9
 * power-down released at 1 us, so the bias starts as it does on a wake
 Vpd pds 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 Rpd pds pd 1k
+* PD wire load estimate
+Cpd pd 0 5f
 Vone ones 0 {vdd}
 Rf0 ones f0 1k
 Rf1 ones f1 1k
@@ -30,10 +32,10 @@ Xnov2 vdd 0 ck rsel2 pd b1 b2 b23 b22 ag_nov
 Xc2 pv vsc vsc vdd 0 b1 b2 b23 b22 cen cen cen cen cen cen cen ag_conv
 
 .ic v(xc3.c1t)=0.9 v(xc3.c2t)=0.9 v(xc2.c1t)=0.9 v(xc2.c2t)=0.9
-.tran 1n 25u 0 2n
+.tran 1n 12u 0 5n
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 rshunt=1e12
 run
 write deadtime.raw v(xc3.g1) v(xc3.g1b) v(xc3.g2) v(xc3.g2b) v(xc3.g3b) v(xc2.g1) v(xc2.g1b) v(xc2.g2) v(xc2.g2b) v(xc2.g4) v(xc2.g4b) v(vsc)
 .endc

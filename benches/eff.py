@@ -9,7 +9,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure.spice import Corner, SimulationError, deck_body, figures, run_deck  # noqa: E402
-from measure.waves import MeasureError, efficiency, read_raw  # noqa: E402
+import numpy as np  # noqa: E402
+
+from measure.waves import MeasureError, efficiency, read_raw, window_mean  # noqa: E402
 
 VPV = 0.9
 UNIT_C = 20e-12
@@ -48,7 +50,7 @@ Xconv vpv vsc vscd vdd 0 ph1 ph2 ph23 zero cen cen cen cen cen cen cen ag_conv
 .tran 2n {stop} 0 20n
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 rshunt=1e12
 run
 meas tran iout avg i(vsc) from={start} to={stop}
 meas tran ipv avg i(vpv) from={start} to={stop}
@@ -92,8 +94,10 @@ Vdd vdds 0 {vdd}
 Rdd vdds vdd 1
 Vvh vhs 0 {vh}
 Rvh vhs vh 1k
+Cvh vh 0 10p
 Vvl vls 0 {vl}
 Rvl vls vl 1k
+Cvl vl 0 10p
 Cbuff vsc 0 2n
 Vsca vsc vsca 0
 Vscd vsc vscd 0
@@ -101,6 +105,8 @@ Bload vsc 0 i = {load}/(1+exp(-(v(dump)-{vdd}/2)/0.03))
 * power-down released at 1 us, so the bias starts as it does on a wake
 Vpd pds 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 Rpd pds pd 1k
+* PD wire load estimate
+Cpd pd 0 5f
 Rrsel 0 rsel 1k
 {codes}
 Xdut vpv vsc vsca vscd vdd 0 vh vl pd rsel f0 f1 f2 c0 c1 c2 c3 c4 c5 c6 dump ag_core
@@ -109,7 +115,7 @@ Xdut vpv vsc vsca vscd vdd 0 vh vl pd rsel f0 f1 f2 c0 c1 c2 c3 c4 c5 c6 dump ag
 .tran 5n {stop} 0 20n
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 rshunt=1e12
 save v(vsc) v(vpv) v(dump) i(vpv) i(vdd) i(vvh) i(vvl) i(vsca) i(vscd)
 run
 write {raw} v(vsc) v(vpv) v(dump) i(vpv) i(vdd) i(vvh) i(vvl) i(vsca) i(vscd)
@@ -141,7 +147,7 @@ def full_run(corner, c, f, expected_uw):
     waves = read_raw(raw, names)
     vsc = waves["v(vsc)"]
     dump = waves["v(dump)"]
-    load = vsc * LOAD_A / (1 + _exp(-(dump - corner.vdd / 2) / 0.03))
+    load = vsc * LOAD_A / (1 + np.exp(np.clip(-(dump - corner.vdd / 2) / 0.03, -60, 60)))
     supplies = {
         "vpv": -waves["i(vpv)"] * VPV,
         "vdd": -waves["i(vdd)"] * corner.vdd,
@@ -151,7 +157,6 @@ def full_run(corner, c, f, expected_uw):
     eff, p_load, drawn, (start, stop_t) = efficiency(waves["time"], dump, corner.vdd / 2,
                                                       load, supplies, periods=2)
     inside = (waves["time"] >= start) & (waves["time"] <= stop_t)
-    from measure.waves import window_mean
     drive = window_mean(waves["time"], waves["i(vscd)"] * vsc, start, stop_t)
     comparator = window_mean(waves["time"], waves["i(vsca)"] * vsc, start, stop_t)
     vpv_mean = window_mean(waves["time"], waves["v(vpv)"], start, stop_t)
@@ -171,17 +176,12 @@ def full_run(corner, c, f, expected_uw):
     }
 
 
-def _exp(values):
-    import numpy as np
-    return np.exp(np.clip(values, -60, 60))
-
-
 def main():
     corner = Corner()
     table = oscillator_table(corner)
     f_ref = min(table, key=lambda hz: abs(hz - 520e3))
     factor, drive_w = stage_factor(corner, f_ref)
-    print(f"osc_table_khz = {' '.join(f'{hz / 1e3:.1f}' for hz in table)}".replace(" = ", ": "))
+    print("oscillator table (kHz): " + " ".join(f"{hz / 1e3:.1f}" for hz in table))
     print(f"stage_factor = {factor:.4f}")
 
     tried = set()
@@ -193,10 +193,12 @@ def main():
                 if (c, f) in tried:
                     continue
                 guess = predicted_uw(c + 1, frequency, factor, drive_w, f_ref)
-                candidates.append((abs(guess - TARGET_UW), c, f, guess))
+                # inside the window the lowest frequency wins: drive power goes with f
+                inside = WINDOW_UW[0] + 0.3 <= guess <= WINDOW_UW[1] - 0.3
+                candidates.append((not inside, f if inside else abs(guess - TARGET_UW), -c, c, f, guess))
         if not candidates:
             break
-        _, c, f, guess = min(candidates)
+        *_, c, f, guess = min(candidates)
         tried.add((c, f))
         print(f"code: c {c} f {f}, predicted {guess:.2f} uW")
         result = full_run(corner, c, f, guess)

@@ -1,7 +1,8 @@
 * hyst: ag_comp thresholds against VH and VL, biased by ag_bias
 
-* VSC starts below VL, rises through VH at 10 mV/us, then falls through VL at 50 mV/us
-VSCS vsc_src 0 pwl(0 2.35 6u 2.35 36u 2.65 38u 2.65 44u 2.35 45u 2.35)
+* VSC sits inside the window while the comparator wakes, then rises through VH at 10 mV/us
+* and falls through VL at 50 mV/us
+VSCS vsc_src 0 pwl(0 2.5 31u 2.5 46u 2.65 48u 2.65 54u 2.35 55u 2.35)
 RSC vsc_src vsc 10
 VDD vdd 0 {vdd}
 
@@ -10,7 +11,8 @@ VHS vh_src 0 2.6
 RVH vh_src vh 1k
 VLS vl_src 0 2.4
 RVL vl_src vl 1k
-VPD pd_src 0 0
+* power-down released at 1 us
+VPD pd_src 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 RPD pd_src pd 1k
 
 X1 vdd 0 vsc pd ibosc ibcomp ag_bias
@@ -25,18 +27,35 @@ XLN dumpb dump 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 * wire load estimate
 CW1 dump 0 2f
 
-.option method=gear reltol=1e-4
-.tran 5n 45u
+* A 1e14 ohm shunt on every node stops a few mismatch samples from ending with 'timestep too
+* small' as COMP rises at VH. It adds at most 26 fA to any node.
+.option method=gear reltol=1e-4 rshunt=1e14
+.tran 5n 55u
 
 .control
 set num_threads=1
-save vsc vdd dump
+save vsc vdd dump x2.nb x2.r
 run
 let high = v(dump) gt 0.5 * v(vdd)
 
+* DUMP rising edges while VSC is held inside the window
+let held = (time gt 1u) * (time lt 31u)
+let last = length(time) - 1
+let edges = (high[1,last] gt high[0,last - 1]) * held[1,last]
+let wake_glitches = mean(edges) * last
+
+* wake time: NB within 5% of its final value and the wake hold on COMP released
+let settled = (time gt 30u) * (time lt 31u)
+let nb_final = mean(v(x2.nb) * settled) / mean(settled)
+let nb_late = vecmax(time * held * (abs(v(x2.nb) - nb_final) gt 0.05 * nb_final))
+let hold_late = vecmax(time * held * (v(x2.r) gt 0.3))
+let comp_ready_us = (max(nb_late, hold_late) - 1u) * 1e6
+echo "wake_glitches = $&wake_glitches"
+echo "comp_ready_us = $&comp_ready_us"
+
 * first DUMP high on the way up, first DUMP low on the way down
-let up = high * (time gt 6u) * (time lt 38u)
-let down = (1 - high) * (time gt 38u)
+let up = high * (time gt 31u) * (time lt 48u)
+let down = (1 - high) * (time gt 48u)
 let vsc_up = vecmin(v(vsc) + 10 * (1 - up))
 let vsc_down = vecmax(v(vsc) - 10 * (1 - down))
 

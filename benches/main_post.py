@@ -3,12 +3,15 @@
 
 import os
 import sys
+
+import numpy as np
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure.waves import MeasureError, dump_high_times, dump_periods, read_raw  # noqa: E402
+from measure.waves import (MeasureError, crossings, dump_high_times, dump_periods,  # noqa: E402
+                           read_raw)
 
 LOAD_A = 100e-6
 
@@ -16,7 +19,8 @@ LOAD_A = 100e-6
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    waves = read_raw(folder / "main.raw", ["v(vsc)", "v(pv)", "v(dump)"])
+    waves = read_raw(folder / "main.raw", ["v(vsc)", "v(pv)", "v(dump)", "v(xdut.ph2)",
+                                           "v(xdut.ce5)", "v(xdut.ce6)"])
     time = waves["time"]
     edges, periods = dump_periods(time, waves["v(dump)"], vdd / 2)
     highs = dump_high_times(time, waves["v(dump)"], vdd / 2)
@@ -27,7 +31,21 @@ def main():
         print(f"p_load_uw = {LOAD_A * 2.5 * highs[-1] / t_r * 1e6:.3f}")
     print(f"vpv_end_v = {waves['v(pv)'][-1]:.4f}")
     print(f"vsc_max_v = {waves['v(vsc)'].max():.4f}")
+    print(f"code_edges_outside_ph2 = {code_edges_outside_ph2(time, waves, vdd)}")
     plot(folder / "main.png", time, waves, os.environ.get("SIGNOFF_CORNER", ""))
+
+
+def code_edges_outside_ph2(time, waves, vdd):
+    """Edges of the retimed capacitance code that fall where ph2 is low (DR5)."""
+    edges = []
+    for name in ("v(xdut.ce5)", "v(xdut.ce6)"):
+        edges.extend(crossings(time, waves[name], vdd / 2, +1))
+        edges.extend(crossings(time, waves[name], vdd / 2, -1))
+    settled = [t for t in edges if t > 20e-6]
+    if not settled:
+        raise MeasureError("the capacitance code never changed")
+    ph2 = np.interp(settled, time, waves["v(xdut.ph2)"])
+    return int(np.sum(ph2 < vdd / 2))
 
 
 def plot(path, time, waves, corner):

@@ -1,9 +1,7 @@
 * ag_nov dead time at lumped switch-gate loads, oscillator at code 7
-* One cycle is measured after 6 us, once ag_bias has settled.
 .param rsel=0
 
-* supplies, shifters' 1.2 V side counted with the generator, one shifter on
-* its own VSC source for energy per edge
+* supplies, XL2 on its own VSC source for its energy per edge
 Vdd vdd 0 {vdd}
 Vddn vddn 0 {vdd}
 Vsc vsc 0 {vsc}
@@ -56,8 +54,6 @@ C4P g4p 0 100f
 
 .control
 set num_threads=1
-let worst_lo = 1
-let worst_hi = 0
 foreach r 0 1
   alterparam rsel = $r
   reset
@@ -65,7 +61,7 @@ foreach r 0 1
   meas tran vscv avg v(vsc) from=1u to=2u
   let half = vscv / 2
 
-  * one cycle late in the run, from inside a phase-1 pulse
+  * one cycle after 6 us, once ag_bias has settled, from inside a phase-1 pulse
   meas tran t0 when v(g1n)=$&half rise=1 td=6u
   meas tran tc when v(g1n)=$&half rise=2 td=6u
   let t1 = t0 + 100n
@@ -144,6 +140,8 @@ foreach r 0 1
     let pls = -(isc + ils) * vscv * 1e6
     let els = -ils * vscv * (tc - t0) / 2 * 1e15
     let fsw = 1 / (tc - t0)
+
+    * six gate nets switch in 3x, 0.75 pF in all
     let pload = 0.75p * vscv * vscv * fsw * 1e6
     echo "p_nov_uw = $&pnov"
     echo "p_ls_drv_uw = $&pls"

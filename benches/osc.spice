@@ -1,6 +1,4 @@
 * ag_osc frequency per code and power at the top code
-* Each code is a fresh run from PD release; periods are taken after 6 us,
-* once ag_bias has settled.
 .param code=0
 .param b0={vdd*(code-2*floor(code/2))}
 .param b1={vdd*(floor(code/2)-2*floor(code/4))}
@@ -48,17 +46,23 @@ while code < 8
   let tstop = 6u + 7 * period
   let tstep = period / 400
   tran $&tstep $&tstop
+
+  * periods counted from 6 us, once ag_bias has settled
   meas tran tfirst when v(clk)=0.5 rise=1
   meas tran ta when v(clk)=0.5 rise=1 td=6u
   meas tran tb when v(clk)=0.5 rise=4 td=6u
   let fk = 3 / (tb - ta) / 1e3
   echo f{$&code}_khz = $&fk
+
+  * PD hold and start-up, code 0 only
   if code = 0
     meas tran pdclk max v(clk) from=20n to=190n
     echo "pd_clk_max_v = $&pdclk"
     let tstart = (tfirst - 0.2u) * 1e6
     echo "t_osc_start_us = $&tstart"
   end
+
+  * adjacent ratios
   if code > 0
     let ratio = fk / $prev
     if ratio < $rmin
@@ -69,6 +73,8 @@ while code < 8
     end
   end
   set prev = $&fk
+
+  * power at the top code
   if code = 7
     meas tran iosc avg i(vddo) from=ta to=tb
     meas tran vo avg v(vddo) from=ta to=tb

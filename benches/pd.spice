@@ -7,10 +7,14 @@ Vsc vsc 0 {vsc}
 Vpv pv 0 0.9
 Vvh vhs 0 2.6
 Rvh vhs vh 1k
+Cvh vh 0 10p
 Vvl vlsrc 0 2.4
 Rvl vlsrc vl 1k
+Cvl vl 0 10p
 Vpd pds 0 {vdd}
 Rpd pds pd 1k
+* PD wire load estimate
+Cpd pd 0 5f
 Rrsel 0 rsel 1k
 Rf0 0 f0 1k
 Rf1 0 f1 1k
@@ -28,7 +32,7 @@ Xdut pv vsc vsc vsc vdd 0 vh vl pd rsel f0 f1 f2 c0 c1 c2 c3 c4 c5 c6 dump ag_co
 .tran 10n 50u 0 100n
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 rshunt=1e12
 save i(vdd) i(vsc) i(vpv) i(vvh) i(vvl) i(vpd)
 run
 meas tran idd avg i(vdd) from=30u to=50u

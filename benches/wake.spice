@@ -7,8 +7,10 @@
 Vdd vdd 0 {vdd}
 Vvh vhs 0 2.6
 Rvh vhs vh 1k
+Cvh vh 0 10p
 Vvl vls 0 2.4
 Rvl vls vl 1k
+Cvl vl 0 10p
 Rrsel 0 rsel 1k
 
 * code (5, 4) through the search's output impedance
@@ -30,6 +32,8 @@ Cina pva 0 10n
 Cbufa vsca 0 2n
 Vpda pdas 0 pwl(0 {vdd} 2u {vdd} 2.001u 0 40u 0 40.001u {vdd})
 Rpda pdas pda 1k
+* PD wire load estimate
+Cpda pda 0 5f
 Bloada vsca 0 i = 100u/(1+exp(-(v(dumpa)-{vdd}/2)/0.03))
 Xa pva vsca vsca vsca vdd 0 vh vl pda rsel f0 f1 f2 c0 c1 c2 c3 c4 c5 c6 dumpa ag_core
 
@@ -54,7 +58,7 @@ Xb pvb vscb vscb vscb vdd 0 vh vl pdb rsel f0 f1 f2 c0 c1 c2 c3 c4 c5 c6 dumpb a
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 rshunt=1e12
 save v(vdd) v(vsca) v(vscb) v(dumpa) v(dumpb) v(pda) v(pdb) v(tdump) v(tpd) v(xa.xconv.g1) v(xa.xconv.g2b) v(xb.xconv.g1) v(xb.xconv.g2b)
 run
 let half = mean(v(vdd))/2

@@ -146,3 +146,75 @@ T {unit switches on the Metal5 side, so a disabled unit's plate stops switching}
 T {transmission gates: the switched node spans 0 to VSC in a bank, one device alone cannot pass it (DR6)} 0 510 0 0 0.2 0.2 {}
 T {4 um each: about 2.4 kohm a unit at the worst mid-rail node, 0.3 kohm for the full bank} 0 540 0 0 0.2 0.2 {}
 T {fixed unit, always in} 2100 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MKN0 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 0 {name=l1001 lab=U0}
+C {lab_pin.sym} -20 600 0 0 {name=l1002 lab=ENB0}
+C {lab_pin.sym} 20 630 0 0 {name=l1003 lab=COM}
+C {lab_pin.sym} 20 600 0 0 {name=l1004 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 750 0 0 {name=MKP0 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 720 0 0 {name=l1005 lab=U0}
+C {lab_pin.sym} -20 750 0 0 {name=l1006 lab=EN0}
+C {lab_pin.sym} 20 780 0 0 {name=l1007 lab=COM}
+C {lab_pin.sym} 20 750 0 0 {name=l1008 lab=NW}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 600 0 0 {name=MKN1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 570 0 0 {name=l1009 lab=U1}
+C {lab_pin.sym} 280 600 0 0 {name=l1010 lab=ENB1}
+C {lab_pin.sym} 320 630 0 0 {name=l1011 lab=COM}
+C {lab_pin.sym} 320 600 0 0 {name=l1012 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 750 0 0 {name=MKP1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 720 0 0 {name=l1013 lab=U1}
+C {lab_pin.sym} 280 750 0 0 {name=l1014 lab=EN1}
+C {lab_pin.sym} 320 780 0 0 {name=l1015 lab=COM}
+C {lab_pin.sym} 320 750 0 0 {name=l1016 lab=NW}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=MKN2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 570 0 0 {name=l1017 lab=U2}
+C {lab_pin.sym} 580 600 0 0 {name=l1018 lab=ENB2}
+C {lab_pin.sym} 620 630 0 0 {name=l1019 lab=COM}
+C {lab_pin.sym} 620 600 0 0 {name=l1020 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 750 0 0 {name=MKP2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 720 0 0 {name=l1021 lab=U2}
+C {lab_pin.sym} 580 750 0 0 {name=l1022 lab=EN2}
+C {lab_pin.sym} 620 780 0 0 {name=l1023 lab=COM}
+C {lab_pin.sym} 620 750 0 0 {name=l1024 lab=NW}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 600 0 0 {name=MKN3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 570 0 0 {name=l1025 lab=U3}
+C {lab_pin.sym} 880 600 0 0 {name=l1026 lab=ENB3}
+C {lab_pin.sym} 920 630 0 0 {name=l1027 lab=COM}
+C {lab_pin.sym} 920 600 0 0 {name=l1028 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 750 0 0 {name=MKP3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 720 0 0 {name=l1029 lab=U3}
+C {lab_pin.sym} 880 750 0 0 {name=l1030 lab=EN3}
+C {lab_pin.sym} 920 780 0 0 {name=l1031 lab=COM}
+C {lab_pin.sym} 920 750 0 0 {name=l1032 lab=NW}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=MKN4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 0 {name=l1033 lab=U4}
+C {lab_pin.sym} 1180 600 0 0 {name=l1034 lab=ENB4}
+C {lab_pin.sym} 1220 630 0 0 {name=l1035 lab=COM}
+C {lab_pin.sym} 1220 600 0 0 {name=l1036 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 750 0 0 {name=MKP4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 720 0 0 {name=l1037 lab=U4}
+C {lab_pin.sym} 1180 750 0 0 {name=l1038 lab=EN4}
+C {lab_pin.sym} 1220 780 0 0 {name=l1039 lab=COM}
+C {lab_pin.sym} 1220 750 0 0 {name=l1040 lab=NW}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 600 0 0 {name=MKN5 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 570 0 0 {name=l1041 lab=U5}
+C {lab_pin.sym} 1480 600 0 0 {name=l1042 lab=ENB5}
+C {lab_pin.sym} 1520 630 0 0 {name=l1043 lab=COM}
+C {lab_pin.sym} 1520 600 0 0 {name=l1044 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 750 0 0 {name=MKP5 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 720 0 0 {name=l1045 lab=U5}
+C {lab_pin.sym} 1480 750 0 0 {name=l1046 lab=EN5}
+C {lab_pin.sym} 1520 780 0 0 {name=l1047 lab=COM}
+C {lab_pin.sym} 1520 750 0 0 {name=l1048 lab=NW}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 600 0 0 {name=MKN6 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 570 0 0 {name=l1049 lab=U6}
+C {lab_pin.sym} 1780 600 0 0 {name=l1050 lab=ENB6}
+C {lab_pin.sym} 1820 630 0 0 {name=l1051 lab=COM}
+C {lab_pin.sym} 1820 600 0 0 {name=l1052 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 750 0 0 {name=MKP6 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 720 0 0 {name=l1053 lab=U6}
+C {lab_pin.sym} 1780 750 0 0 {name=l1054 lab=EN6}
+C {lab_pin.sym} 1820 780 0 0 {name=l1055 lab=COM}
+C {lab_pin.sym} 1820 750 0 0 {name=l1056 lab=NW}
+T {parking gates: a disabled unit is shorted to COM, so its plate never floats and holds no charge (DR5)} 0 820 0 0 0.2 0.2 {}
+T {0.5 um each: they only carry the plate's own charge} 0 850 0 0 0.2 0.2 {}

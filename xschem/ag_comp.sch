@@ -93,7 +93,7 @@ C {lab_pin.sym} 1220 170 0 0 {name=l58 lab=VSC}
 C {lab_pin.sym} 1180 200 0 0 {name=l59 lab=O2}
 C {lab_pin.sym} 1220 200 0 0 {name=l60 lab=VSC}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 200 0 0 {name=M8 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 230 0 0 {name=l61 lab=COMP}
+C {lab_pin.sym} 1420 230 0 0 {name=l61 lab=N3}
 C {lab_pin.sym} 1420 170 0 0 {name=l62 lab=N1}
 C {lab_pin.sym} 1380 200 0 0 {name=l63 lab=PDH}
 C {lab_pin.sym} 1420 200 0 0 {name=l64 lab=VSC}
@@ -261,3 +261,51 @@ C {lab_pin.sym} 1220 970 0 0 {name=l185 lab=FRB}
 C {lab_pin.sym} 1220 1030 0 0 {name=l186 lab=VSS}
 C {lab_pin.sym} 1180 1000 0 0 {name=l187 lab=COMP}
 C {lab_pin.sym} 1220 1000 0 0 {name=l188 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MK1 l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {wake detector load, about 12 nA} 40 1140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1230 0 0 {name=l189 lab=K}
+C {lab_pin.sym} 20 1170 0 0 {name=l190 lab=VSC}
+C {lab_pin.sym} -20 1200 0 0 {name=l191 lab=IB}
+C {lab_pin.sym} 20 1200 0 0 {name=l192 lab=VSC}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1200 0 0 {name=MK2 l=5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {eight times MK1 at the final NB} 240 1140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 1170 0 0 {name=l193 lab=K}
+C {lab_pin.sym} 220 1230 0 0 {name=l194 lab=VSS}
+C {lab_pin.sym} 180 1200 0 0 {name=l195 lab=NB}
+C {lab_pin.sym} 220 1200 0 0 {name=l196 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1200 0 0 {name=MK3 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {charges NB after release} 440 1140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 1170 0 0 {name=l197 lab=VSC}
+C {lab_pin.sym} 420 1230 0 0 {name=l198 lab=NB}
+C {lab_pin.sym} 380 1200 0 0 {name=l199 lab=K}
+C {lab_pin.sym} 420 1200 0 0 {name=l200 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1200 0 0 {name=MK4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1170 0 0 {name=l201 lab=K}
+C {lab_pin.sym} 620 1230 0 0 {name=l202 lab=VSS}
+C {lab_pin.sym} 580 1200 0 0 {name=l203 lab=PD}
+C {lab_pin.sym} 620 1200 0 0 {name=l204 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1200 0 0 {name=M27 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {holds COMP low while R is high} 840 1140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 1170 0 0 {name=l205 lab=COMP}
+C {lab_pin.sym} 820 1230 0 0 {name=l206 lab=VSS}
+C {lab_pin.sym} 780 1200 0 0 {name=l207 lab=R}
+C {lab_pin.sym} 820 1200 0 0 {name=l208 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1200 0 0 {name=M28 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1230 0 0 {name=l209 lab=COMP}
+C {lab_pin.sym} 1020 1170 0 0 {name=l210 lab=N3}
+C {lab_pin.sym} 980 1200 0 0 {name=l211 lab=R}
+C {lab_pin.sym} 1020 1200 0 0 {name=l212 lab=VSC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1200 0 0 {name=MR1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1230 0 0 {name=l213 lab=R}
+C {lab_pin.sym} 1220 1170 0 0 {name=l214 lab=VSC}
+C {lab_pin.sym} 1180 1200 0 0 {name=l215 lab=PDHB}
+C {lab_pin.sym} 1220 1200 0 0 {name=l216 lab=VSC}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1200 0 0 {name=MR2 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {releases COMP 2 to 3 us after NB is up} 1440 1140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 1170 0 0 {name=l217 lab=R}
+C {lab_pin.sym} 1420 1230 0 0 {name=l218 lab=VSS}
+C {lab_pin.sym} 1380 1200 0 0 {name=l219 lab=NB}
+C {lab_pin.sym} 1420 1200 0 0 {name=l220 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1600 1200 0 0 {name=CR model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 1170 0 0 {name=l221 lab=R}
+C {lab_pin.sym} 1600 1230 0 0 {name=l222 lab=VSS}

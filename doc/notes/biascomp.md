@@ -59,10 +59,28 @@ all switched by COMP. A dump lasts about 4 µs, so the extra charge costs little
 (about 0.05 µA at 20 µW out, T_R near 50 µs).
 
 COMP drives an hv inverter on VDD (M13, M14), which shifts it down without static current, and an
-lv NOR with PD gives DUMP. PD is shifted up by a cross-coupled pair (M21 to M24) to PDH and PDHB.
+lv NOR with PD gives DUMP. The NOR that makes COMP has a third input, R, which holds COMP low while
+the comparator wakes (see below). PD is shifted up by a cross-coupled pair (M21 to M24) to PDH and PDHB.
 PDH forces COMP low, which selects VH and turns DUMP off, and PD also gates DUMP directly in the
 1.2 V domain. In power-down M25 parks IB at VSC and M26 parks NB at VSS. Without them, leakage
 through the off ag_bias output left NB at 0.47 V and the comparator drew about 9 nA.
+
+NB carries the gates of every sink, about 1000 µm² of hv gate, and MB2 charges it with only 25 nA,
+so on its own it needs some 27 µs to come up after PD is released. Two small circuits take care of
+the wake:
+- MK1 (about 12 nA from IB) and MK2 (a short copy of MB3 with four times its W/L) compare NB with
+  its working level. While NB is low, K rises and the follower MK3 charges NB from VSC. Once MK2
+  sinks more than MK1, K drops to a few mV and MK3 turns off. MK4 holds K low in power-down,
+  so nothing flows from VSC into the parked NB.
+- R is pulled to VSC through MR1 while PD is high and forces COMP low through M27 and M28. After the
+  release MR2, a sink on NB, discharges R and CR (a 4 µm x 4 µm cap_cmim) in 2 to 3 µs, by which
+  time the followers, the tail and O2 have settled. The hold is timed by NB, so it is longer where
+  the bias is weaker.
+
+For example, at tt with VSC held at 2.5 V, NB is within 5% of its final value about 0.8 µs after
+the release and R lets COMP go about 3.4 µs after it. With VSC at 2.7 V, DUMP rises 2.8 µs after the
+release. Neither MR2 nor MR1 draws current once R has settled, and the wake circuit adds about
+12 nA (MK1) from VSC at tt.
 
 | pin | dir | function |
 |---|---|---|
@@ -75,12 +93,16 @@ through the off ag_bias output left NB at 0.47 V and the comparator drew about 9
 
 ## Benches
 
-`benches/hyst.spice` biases ag_comp from ag_bias and feeds VSC through 10 Ω. VSC starts at 2.35 V,
-below VL, so only DUMP low is a consistent starting state. It then rises to 2.65 V at 10 mV/µs,
-holds for 2 µs and falls back at 50 mV/µs. VH and VL come through 1 kΩ each. DUMP drives an lv
+`benches/hyst.spice` biases ag_comp from ag_bias and feeds VSC through 10 Ω. PD is high until
+1 µs, and VSC is held at 2.5 V, inside the window, until 31 µs. It then rises to 2.65 V at
+10 mV/µs, holds for 2 µs and falls back at 50 mV/µs. VH and VL come through 1 kΩ each. DUMP drives an lv
 inverter and a 2 fF wire load estimate. The trip points are the VSC values at the first DUMP
 rising edge on the way up and at the first falling edge on the way down, and the bench prints
-their distance from 2.6 V and 2.4 V as magnitudes (`vh_err_mv`, `vl_err_mv`).
+their distance from 2.6 V and 2.4 V as magnitudes (`vh_err_mv`, `vl_err_mv`). During the hold it
+counts the DUMP rising edges (`wake_glitches`, which must be 0) and prints `comp_ready_us`, the time
+from the PD release to the later of two events: NB last more than 5% away from its value at 30 µs,
+and R last above 0.3 V. The deck sets rshunt to 1e14 Ω, because a few mismatch samples otherwise
+stopped with "timestep too small" as COMP rose at VH.
 
 `benches/startup.spice` loads IB_OSC with the lv PMOS diode of ag_osc (0.3 µm x 0.5 µm) and
 IB_COMP with the four hv PMOS units of ag_comp's MB1, and the hyst bench uses the same oscillator
@@ -97,23 +119,29 @@ samples at each corner.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| vh_err_mv, nominal | 6.9 | 8.2 | 6.1 |
+| vh_err_mv, nominal | 7.0 | 8.3 | 6.3 |
 | vl_err_mv, nominal | 12.2 | 13.9 | 11.0 |
-| vh_err_mv, worst of 50 samples | 16.6 | 18.0 | 15.7 |
-| vl_err_mv, worst of 50 samples | 17.9 | 19.8 | 16.6 |
+| vh_err_mv, worst of 50 samples | 16.7 | 18.0 | 15.8 |
+| vl_err_mv, worst of 50 samples | 17.9 | 19.7 | 16.6 |
+| wake_glitches, all 50 samples | 0 | 0 | 0 |
+| comp_ready_us, nominal | 3.4 | 3.7 | 2.8 |
+| comp_ready_us, worst of 50 samples | 3.8 | 4.3 | 3.0 |
 | t_start_us, VDD ramp | 0 | 0 | 0 |
 | t_start_us, PD release | 1.32 | 1.60 | 0.90 |
 | IB_OSC (nA) | 99.6 | 65.7 | 147.6 |
 | IB_COMP (nA) | 99.9 | 66.0 | 148.0 |
 | bias core from VDD (nA) | 167 | 121 | 253 |
-| ag_comp from VSC, DUMP low (nA) | 267 | 177 | 395 |
-| ag_comp from VSC, DUMP high (nA) | 950 | 609 | 1215 |
+| ag_comp from VSC, DUMP low, VSC 2.5 V (nA) | 278 | 184 | 411 |
+| ag_comp from VSC, DUMP high, VSC 2.5 V (nA) | 1109 | 777 | 1439 |
 
-Power-down leakage at ff_hot is 2.9 nA for ag_bias and ag_comp together, with the DUMP load and
+Power-down leakage at ff_hot is 2.9 nA for ag_bias and ag_comp together (0.2 nA of it from VSC), with the DUMP load and
 the oscillator's diode load included (VH and VL below 0.1 nA). At tt the bias core draws 0.20 µW
-and the comparator 0.67 µW from VSC while DUMP is low, which includes the 100 nA of IB_COMP. DUMP
+and the comparator 0.70 µW from VSC while DUMP is low, which includes the 100 nA of IB_COMP. DUMP
 stays low while VSC rises from 1.8 V to 2.5 V at every corner. PD asserted during a dump takes
-DUMP low within 0.1 µs and holds REF at VH, and after release DUMP stays low with VSC at 2.5 V.
+DUMP low within 0.1 µs and holds REF at VH. After the release, DUMP stays low with VSC held at
+2.45 V, 2.5 V and 2.55 V at every corner. With VSC at 2.3 V or 2.5 V at the release and a 1 µs ramp
+to 2.7 V starting 3 µs after it, DUMP rises at every corner, and with VSC at 2.7 V at the release
+DUMP is high within 3 µs and falls on a ramp to 2.3 V.
 
 The rows were run with:
 
@@ -129,16 +157,16 @@ checks at low VSC and in power-down came from transient runs of the same netlist
 probes, outside signoff.
 
 The crossings below were run once without mismatch, outside signoff, with the kit's corner
-libraries.
+libraries and the hyst deck. None of them shows a DUMP edge during the wake.
 
-| process, temperature, VDD, passives | vh_err_mv | vl_err_mv | t_start_us, PD release |
-|---|---|---|---|
-| ff, 85 °C, 1.1 V, bcs | 6.6 | 11.5 | 0.64 |
-| ss, −20 °C, 1.1 V, bcs | 7.0 | 12.6 | 1.42 |
-| ss, 85 °C, 1.1 V, wcs | 8.0 | 13.7 | 1.28 |
-| ff, −20 °C, 1.3 V, wcs | 7.0 | 12.0 | 1.38 |
-| sf, 27 °C, 1.2 V, typical | 7.1 | 12.4 | 1.35 |
-| fs, 27 °C, 1.2 V, typical | 6.9 | 12.0 | 1.27 |
+| process, temperature, VDD, passives | vh_err_mv | vl_err_mv | comp_ready_us | t_start_us, PD release |
+|---|---|---|---|---|
+| ff, 85 °C, 1.1 V, bcs | 6.7 | 11.5 | 3.4 | 0.64 |
+| ss, −20 °C, 1.1 V, bcs | 7.1 | 12.6 | 3.7 | 1.42 |
+| ss, 85 °C, 1.1 V, wcs | 8.1 | 13.7 | 4.6 | 1.28 |
+| ff, −20 °C, 1.3 V, wcs | 7.2 | 11.9 | 2.6 | 1.38 |
+| sf, 27 °C, 1.2 V, typical | 7.2 | 12.4 | 3.2 | 1.35 |
+| fs, 27 °C, 1.2 V, typical | 7.0 | 11.9 | 3.6 | 1.27 |
 
 ## Design failures met
 
@@ -178,11 +206,24 @@ replaced (23 mV at VL, tt), so the mirror-load stage with clamps was kept.
 **Comparator bias in power-down.** With ag_bias off, IB still settled 0.35 V below VSC and the
 comparator drew about 9 nA. M25 and M26 now park IB and NB.
 
+**Slow wake and a false DUMP.** After PD release NB took about 27 µs to reach 0.6 V at tt, because
+MB2 charges some 1000 µm² of sink gates (2.8 pF in MT2 alone) with 25 nA. With VSC held at 2.5 V,
+DUMP rose for about 0.4 µs at 27.2 µs, since O2 fell through the COMP threshold while the followers
+and the tail settled. In the core this would switch the load on, move the reference to VL and count
+as a DUMP edge. MK1 to MK4 now charge NB within about 1 µs, and R holds COMP low until 2 to 3 µs
+after NB is up, so no DUMP edge is seen during the wake at any corner or in any of the 150 samples.
+
+**Short boost tail.** To take gate load off NB, MT2 was first made 4.5 µm x 2 µm. The tail step at
+the VH trip then came so fast that A dipped before the mirror followed, and in a mismatch sample
+DUMP chattered at VH. Since the kick makes the NB load harmless, MT2 went back to 28 µm x 20 µm.
+
 ## Open points
 
 - The bias current moves by x0.66 at ss_cold and x1.48 at ff_hot (PTAT core, rppd and the output
   drain voltage). The comparator meets its rows with this spread, but the oscillator sees it too.
 - IB_OSC follows VDD by about 60%/V (86 nA at 0.96 V, 100 nA at 1.2 V).
 - The crossings ran without mismatch only.
-- While DUMP is high the comparator draws 0.95 µA from VSC at tt. Its average depends on the dump
-  duty, about 0.32 µA at 20 µW out and more at high light.
+- While DUMP is high the comparator draws 1.1 µA from VSC at tt (VSC 2.5 V). Its average depends
+  on the dump duty, about 0.34 µA at 20 µW out and more at high light.
+- The wake checks with VSC steps ran without mismatch, outside signoff. The 50-sample runs cover
+  only the hold at 2.5 V.

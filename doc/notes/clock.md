@@ -3,8 +3,6 @@
 The switching clock starts in ag_osc, is split into two non-overlapping phases by ag_nov,
 is lifted to the VSC domain by one ag_ls per phase output, and reaches each power-switch
 gate through its own ag_drv. All four are flat xschem leaf cells built from kit devices.
-This note describes them to someone picking up the converter, and records the problems we
-ran into on the way.
 
 ## Oscillator (ag_osc)
 
@@ -14,7 +12,7 @@ IB, and the NMOS starvers are set by a second branch (MPR into the diode MNR). E
 therefore charged and discharged at 100 nA and swings rail to rail, so the period is
 proportional to the node capacitance and, to first order, nothing else.
 
-Every ring node (A, B, C) carries the same load: a fixed cap_cmim of 18.6 fF (CFA, CFB,
+Every ring node (A, B, C) carries the same load: a fixed cap_cmim of 17.3 fF (CFA, CFB,
 CFC) and a bank of seven cap_cmim whose bottom plates go to VSS through hv NMOS switches.
 The code F2..F0 is decoded to a thermometer T0..T6, where Ti is high for code <= i. At code
 7 every bank capacitor is off and the ring runs at its top frequency. Each step down in
@@ -24,7 +22,7 @@ that node rail to rail (see the design failures below).
 
 | capacitor (each node) | nominal value | cap_cmim side | switched in for |
 |---|---|---|---|
-| CF | 18.6 fF | 3.47 um | always |
+| CF | 17.3 fF | 3.34 um | always |
 | C6 | 8.7 fF | 2.35 um | code <= 6 |
 | C5 | 11.7 fF | 2.74 um | code <= 5 |
 | C4 | 15.6 fF | 3.18 um | code <= 4 |
@@ -35,7 +33,8 @@ that node rail to rail (see the design failures below).
 
 The smallest step is 8.7 fF, which cap_cmim draws comfortably, so no MOS capacitors are
 used. The steps are trimmed by a few percent away from the exact geometric series, with
-ag_bias feeding IB, so that every adjacent ratio lands near 1.38 at all three corners.
+ag_bias feeding IB, so that every adjacent ratio lands between 1.37 and 1.43 at all
+three corners.
 
 A fourth starved stage, the same as the ring stages, buffers node C. It keeps the three
 ring nodes equally loaded and limits the crowbar current on the slow ring edge to the
@@ -78,80 +77,78 @@ capacitance small next to the gate it drives.
 
 ## Results
 
-Schematic netlists, no mismatch. The oscillator figures were taken with a 100 nA bench
-current into IB (deck benches/osc.spice with the bias stand-in). ratio_min and ratio_max
-are taken over the seven pairs of adjacent codes. The dead time is taken at VSC/2 on lumped
-gate loads (0.15 pF for NMOS gates, 0.1 pF for PMOS gates), over both transitions and both
-RSEL values, with the oscillator at code 7.
+Schematic netlists, no mismatch, with ag_bias feeding IB. The frequencies at ss_cold and
+ff_hot follow ag_bias's own current at those corners (about 0.66 and 1.44 times nominal,
+judging by f0). ratio_min and ratio_max are taken over the seven pairs of adjacent codes,
+and each code is measured 6 us after PD release. The dead time is taken at VSC/2 on lumped gate loads (0.15 pF on
+NMOS gates, 0.1 pF on PMOS gates), over every pair of an off-going and an on-coming gate,
+both transitions and both RSEL values, with the oscillator at code 7. The power figures of
+the clock chain are at that corner's code-7 frequency.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| f0_khz (code 0) | 131.5 | 131.1 | 127.3 |
-| f7_khz (code 7) | 1316 | 1473 | 1178 |
-| ratio_min | 1.379 | 1.399 | 1.350 |
-| ratio_max | 1.397 | 1.441 | 1.396 |
-| p_osc_uw (code 7) | 0.54 | 0.38 | 1.00 |
+| f0_khz (code 0) | 130.8 | 86.7 | 188.1 |
+| f7_khz (code 7) | 1311 | 890 | 1845 |
+| ratio_min | 1.379 | 1.382 | 1.376 |
+| ratio_max | 1.417 | 1.429 | 1.408 |
+| p_osc_uw (code 7) | 0.54 | 0.26 | 1.24 |
+| PD release to first CLK rise, code 0 (us) | 0.78 | 0.67 | 1.51 |
 | dt_ns, least | 8.6 | 10.0 | 7.6 |
 | dt_ns, most | 9.4 | 10.9 | 8.4 |
 | gate edge, 10-90 %, worst (ns) | 1.9 | 2.2 | 1.7 |
-| p_nov_uw | 0.29 | 0.21 | 0.48 |
-| p_ls_drv_uw (gate loads included) | 6.85 | 7.26 | 6.94 |
-| gate-load share of p_ls_drv_uw (C·V²·f) | 5.87 | 5.55 | 5.96 |
-| e_ls_edge_fj (one shifter, from VSC) | 77 | 173 | 77 |
+| p_nov_uw (ag_nov and the shifters' VDD side) | 0.30 | 0.14 | 0.71 |
+| p_ls_drv_uw (gate loads included) | 7.43 | 5.17 | 11.25 |
+| C·V²·f of the gate loads alone (uW) | 6.15 | 3.83 | 9.35 |
+| e_ls_edge_fj (one shifter, from VSC) | 78 | 174 | 77 |
 
-At ss_cold with VSC at 2.0 V the shifters still switch, and the dead time is 10.6 to
-11.7 ns with 2.7 ns edges.
+At ss_cold with VSC at 2.0 V the shifters still switch, the dead time is 10.6 to 11.7 ns,
+and the worst gate edge is 2.7 ns. In power-down CLK and all four ag_nov outputs stay
+below 10 uV, and the idle PH2 gate pair never moves.
 
 ## Design failures met
 
-**Frequency followed the square root of the bank.** The whole bank first sat on one ring
-node. A heavy node in a ring turns round as soon as the light stages behind it have
-flipped, so it only swings a little around the next stage's threshold, and one step gave
-a ratio of 1.17 instead of 1.39. We now put an identical bank on all three nodes, so every
-node swings rail to rail.
+**Frequency followed the square root of the bank.** With the whole bank on one node, that
+node only swung a little around the next stage's threshold before the light stages turned
+it round, so a step gave 1.17 instead of 1.39. An identical bank now sits on all three
+nodes, and every node swings rail to rail.
 
-**Idle bottom plates were pulled down at ff_hot.** With lv switches, even at L = 1 um, the
-off-state leakage is a few nA at 85 C. That held the floating bottom plates of the idle
-capacitors close to VSS, the idle capacitors kept loading the node, and the top codes
-slowed (top ratio 1.32). The switches are now hv NMOS, which leak a few pA there.
+**Idle bottom plates were pulled down at ff_hot.** lv switches leak a few nA at 85 C even
+at L = 1 um, which kept the idle capacitors loading the node and cut the top ratio to 1.32.
+The switches are now hv NMOS, which leak a few pA there.
 
-**Large starvers and the output buffer broke the ratios across corners.** The first
-starvers (1 um / 4 um) carry a channel charge that is exchanged with the node on every
-edge but does not scale with the code, and a long-channel output inverter added about 6 fF
-of gate capacitance to node C alone. Both showed up as top-code ratios of 1.47 to 1.53 at
-ss_cold. We now use 0.3 um / 0.5 um starvers and buffer node C with a fourth starved
-stage.
+**Starver charge and the output buffer broke the ratios across corners.** The channel
+charge of 1 um / 4 um starvers and the 6 fF gate of a long-channel buffer on node C do not
+scale with the code, and gave top ratios up to 1.53 at ss_cold. The starvers are now
+0.3 um / 0.5 um, and node C is buffered by a fourth starved stage.
 
-**The top steps moved with the corner.** The MIM capacitors follow the capacitor corner
-(1.1 at wcs, 0.9 at bcs) while the remaining MOS capacitance does not. With the 100 nA
-bench source, the three smallest steps opened up to about 1.44 at ss_cold and closed to
-about 1.35 at ff_hot. A trim of C4 to C6 fitted that spread into 1.34 to 1.45 with about
-0.01 of margin at each end.
+**The top steps moved with the capacitor corner.** cap_cmim follows the corner (1.1 at
+wcs, 0.9 at bcs) and the remaining MOS capacitance does not, so the three smallest steps
+opened at ss_cold and closed at ff_hot. Trimming C4 to C6 fitted the spread into the
+window.
 
-**The bench current source and ag_bias gave different top ratios.** With ag_bias feeding
-IB, code 0 ran at the same frequency as with the ideal 100 nA source, but code 7 ran about
-7 % slower at tt, so the top steps came out near 1.355. We have not isolated the mechanism.
-Adding 100 fF of decoupling on IB and NB moved the ideal-source figures the wrong way and
-was dropped. Because ag_bias is what feeds the oscillator in the IP, the steps are now
-trimmed with ag_bias in the bench. With it the corner spread is much smaller, and every
-adjacent ratio sits between 1.37 and 1.40. With the ideal source the same netlist gives
-up to 1.49 at ss_cold, so that source is no longer a valid stand-in for ratio work.
+**The bench current source and ag_bias gave different top ratios.** With ag_bias, code 7
+ran about 7 % slower at tt than with an ideal 100 nA source while code 0 did not move, and
+we have not isolated the mechanism. The steps are now trimmed with ag_bias in the bench,
+which also shrinks the corner spread. With the ideal source the trimmed bank gives up to
+1.49 at ss_cold, so that source is no longer a valid stand-in for ratio work.
 
 **The non-overlap latch stuck low.** The first delay element had three inversions, so each
 NOR held the other off for good. It now has two.
 
-**Simulation stopped with 'timestep too small'.** This happened in some code runs long
-after PD had settled, mostly at node pd, which is fed through 10 kOhm and loads only a few
-gates. The decks now put a 5 fF wire load estimate on pd and on CLK, and the oscillator
-deck limits the step to 1/400 of the expected period.
+**Simulation stopped with 'timestep too small'.** Some code runs stopped long after PD had
+settled, mostly at node pd, which is fed through 10 kOhm and loads only a few gates. The
+decks now put a 5 fF wire load estimate on pd and on CLK, and the oscillator deck limits
+the step to 1/400 of the expected period.
 
 ## Open points
 
-- The ratio margins are thin at ss_cold and ff_hot, and no mismatch run has been made. A
-  mismatch run (50 samples) is the next step, and more fixed capacitance per node at a
-  higher stage current is the lever if it fails.
-- With the ag_bias netlist that was available during this work, the oscillator frequency
-  drifted for well over 15 us after PD release, so its per-code figures were not used.
-  The bench should be rerun on ag_bias once that block has settled.
-- p_ls_drv_uw is dominated by the gate loads. The shifters and drivers add about 1 uW at
-  the top code, or roughly 0.4 uW at 520 kHz.
+- The ratio margins are about 0.02 at the top and 0.04 at the bottom of the window, and no
+  mismatch run has been made. A 50-sample run is the next step. More fixed capacitance per
+  node at a higher stage current is the lever if it fails.
+- The steps were trimmed against the ag_bias netlist of this work. If ag_bias changes
+  (in particular its output stage), the oscillator bench must be rerun, because the top
+  ratios depend on the source that feeds IB.
+- The top step sits at 1.42 to 1.43 at tt and ss_cold. Trimming C6 down by about 5 %
+  would centre it.
+- p_ls_drv_uw is dominated by the gate loads. The shifters and drivers add about 1.3 uW
+  at the tt top code, or roughly 0.5 uW at 520 kHz.
