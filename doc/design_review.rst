@@ -4,8 +4,8 @@ Design review of the plan
 The plan was reviewed once before design work, by reviewers who had only the specification and
 the plan. They worked concrete cases by hand (headroom, range, stability and start-up at the
 worst corner, the search's sequences, the CPU time of the longest run) and reported only faults
-they could show with a failing case. A second read of the plan later added six cases (S1 to S6
-below). Every fault was fixed in the plan without easing a limit. The last column says which
+they could show with a failing case. A second read of the plan later added six cases, S1 to S6
+below. Every fault was fixed in the plan without easing a limit. The last column says which
 test or run covers the fault and whether it exists in this tree.
 
 .. list-table::
@@ -58,7 +58,8 @@ test or run covers the fault and whether it exists in this tree.
        reach 3.8 V.
      - high
      - PMOS switches on nodes that can pass VSC (C2 top and bank 2's units) sit on a well
-       selector, max(VSC, node). The capacitance code is retimed on the rising edge of ph2.
+       selector, max(VSC, node). The capacitance code is retimed on the rising edge of ph2. A
+       disabled bank unit is parked on its bank's common node, so it holds no charge.
      - stress run of ag_core at 600 lux, ss_cold and ff_hot, printing junction forward bias and
        peak device voltage (not yet)
    * - DR6
@@ -67,14 +68,16 @@ test or run covers the fault and whether it exists in this tree.
      - high
      - Transmission gates for every unit switch and every switch on a VPV-level node.
      - ron bench at VPV 0.9, 1.15, 1.3 and 1.4 V and VSC 2.4 and 2.6 V (exists, a make target);
-       eff bench at ss_cold (exists)
+       eff bench at ss_cold (exists, but stops before a figure, see the note on the whole-core
+       transient)
    * - DR7
      - The efficiency budget did not close: bank 2's plates swing 2·VPV, and a 1/10 switch rule
        left R_out 15% above R_SSL.
      - high
      - Budget redone with bank 2's Metal5 plate on its top node and switches sized for R_out
        near R_SSL at the 20 µW code: about 75% at tt.
-     - eff bench prints the loss breakdown (exists); a run without plate capacitors (not yet)
+     - eff bench prints the loss breakdown (exists, no figure yet); a run without plate
+       capacitors (not yet)
    * - DR8
      - A beta multiplier on rhigh moves its current ×0.61 at ss_cold, so no code reaches 20 µW.
      - medium
@@ -87,7 +90,8 @@ test or run covers the fault and whether it exists in this tree.
      - Power-down forces DUMP low in the 1.2 V domain and the comparator's reference to VH, and
        abandons the count. Release restarts the settle at the same code.
      - wake bench enters power-down 1 µs into a dump and releases it after 1 ms at every corner
-       (exists); logic bench with power-down pulses during settle and count (exists)
+       (exists, no figure yet); logic bench with power-down pulses during settle and count
+       (exists); the comparator holds DUMP low while it wakes (hyst bench, wake_glitches)
    * - DR10
      - A second search compares its first count with the last count of the one before, and backs
        off from its first code.
@@ -102,3 +106,49 @@ test or run covers the fault and whether it exists in this tree.
      - Transistor T_R and efficiency runs start near steady state from initial conditions, and
        the efficiency code comes from block runs.
      - CI prints each bench's wall time (exists)
+   * - S1
+     - At 600 lux in 2x a search passes (7, 0), where a packet lifts VSC by about 60 mV, so VSC
+       reaches 2.66 V during the settle and count. The window rows read VSC only at the
+       efficiency code.
+     - high
+     - Open. The lever (raising the lowest oscillator frequencies, or splitting each bank in
+       two halves in antiphase) is to be chosen with the model.
+     - model bench printing VSC's peak along every search path (not yet, listed in
+       signoff/pending)
+   * - S2
+     - At 300 lux the tie band lets counts up to 262 step on from 215, so the search runs to
+       (7, 6) and backs off one step, locking near 86% of the best power.
+     - high
+     - The code with the best result is stored (the latest on a tie), and the search returns to
+       it when a count leaves the band, at (7, 7), or on a saturated count after a valid one.
+     - logic bench cases past_maximum and top_returns_to_best (exist)
+   * - S3
+     - T_R moves in whole switching periods, so two codes can give the same T_R although the
+       larger overshoot lengthens the dump and delivers more power.
+     - medium
+     - The search also counts DUMP-high time and compares codes by period and dump time,
+       cross-multiplied, since delivered power goes as t_dump/T.
+     - logic bench case equal_tr_dump_time (exists); tr_order_errors on the scaled T_R in the
+       model bench (not yet)
+   * - S4
+     - In dim light every count saturates and the plan steps on to (7, 7), the code with the
+       highest losses, which can drain VSC.
+     - high
+     - Until a count is valid, saturated counts step capacitance only, and (7, 0) locks if that
+       saturates too. After a valid count a saturated one counts as longer.
+     - logic bench cases dim_all_saturated and dim_first_saturated (exist)
+   * - S5
+     - A signed threshold error of −60 mV passes a row with only a maximum.
+     - medium
+     - The hyst bench prints vh_err_mv and vl_err_mv as magnitudes. tr_err_pct will be a
+       magnitude too.
+     - hyst bench (exists); a measurement test with errors of both signs is not written,
+       because the trip point is taken in the deck (listed)
+   * - S6
+     - No block could keep c_en changing only during ph2: the search runs on CLK, and a step
+       from c 7 to 5 can land in ph1.
+     - medium
+     - ag_core retimes the capacitance code on the rising edge of ph2 in seven flip-flops
+       ahead of the static shifters.
+     - main bench steps c from 7 to 5 and counts code edges outside ph2 (exists, but does not
+       run to the end yet, see the note on the whole-core transient)

@@ -55,7 +55,41 @@ ag_top (ag_core with the synthesised search) comes with the model and the flow.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `make test` (`signoff run signoff/alpine_gather.toml`
+in a clean clone, 18 minutes on 8 cores) on the schematic netlists, with no layout extracted
+yet. Rows marked open are listed in signoff/pending with their reason.
+
+| row | limit | tt | ss_cold | ff_hot | state |
+|---|---|---|---|---|---|
+| vh_threshold, 50 mismatch samples | ≤ 30 mV | worst 16.7 | worst 18.0 | worst 15.8 | met |
+| vl_threshold, 50 mismatch samples | ≤ 30 mV | worst 17.9 | worst 19.7 | worst 16.6 | met |
+| control_power, oscillator at code 7 | ≤ 4 µW | 1.73 | | | met |
+| bias_startup, VDD ramp and PD release | ≤ 20 µs | 0, 1.32 | 0, 1.60 | 0, 0.90 | met |
+| osc_ratio_low and osc_ratio_high (own rows, DR4) | 1.34 to 1.45 | 1.379 to 1.417 | 1.382 to 1.429 | 1.376 to 1.408 | met |
+| logic_bench, logic_reset (Icarus) | 0 | 0, 0 | | | met |
+| efficiency_typ, efficiency_corners, vsc_window_low/high | ≥ 70%, ≥ 58%, 2.37 to 2.63 V | no figure | no figure | no figure | open |
+| dead_time | 3 to 30 ns | no figure | no figure | no figure | open |
+| wake_up | ≤ 20 µs | no figure | no figure | no figure | open |
+| main_dumps, code_in_ph2 (own rows) | ≥ 3, 0 | no figure | no figure | no figure | open |
+| tracking, model_tr, tr_monotonic | | not built | | | open |
+| flow_setup, flow_hold, flow_violations | | not built | | | open |
+| pd_current (stretch, at 85 °C) | ≤ 100 nA | 37 | 7.4 | 220 | missed at ff_hot |
+| efficiency_stretch (stretch) | ≥ 80% | no figure | | | not measured |
+
+The benches that simulate ag_core with Cbuff on VSC (eff, wake, main) stop in ngspice with
+"timestep too small" a few microseconds after the oscillator starts, and since the bank units
+gained their parking gates the deadtime bench does too. The cause is not found yet; what was
+tried is in doc/notes/convergence.md. Before that change the deadtime bench gave 8.6 to 9.1 ns
+at tt (schematic, run of the deadtime bench alone). The power stage alone, with ideal
+0/2.5 V phases at 520 kHz and VSC held at 2.5 V, converts 21.95 µW from a 0.9 V cell into
+18.3 µW (83.5%, schematic, a run outside the benches recorded in doc/notes/converter.md).
+
+Other figures of the same run: the comparator is ready 3.4 µs after power-down release at tt
+(4.3 µs worst of 150 samples) and never raised DUMP while VSC was held inside the window; the
+oscillator spans 130.8 kHz to 1.311 MHz at tt, 86.7 to 890 kHz at ss_cold and 188 kHz to
+1.845 MHz at ff_hot; the oscillator takes 0.54 µW at its top code at tt. The power-down
+current at ff_hot and 85 °C misses the stretch row. An earlier run of the pd bench at tt and
+85 °C drew 32 of its 33 nA from VDD, so the 1.2 V blocks are where to look first.
 
 ## Commands
 
@@ -65,7 +99,7 @@ everything that failed is listed in signoff/pending.
 
 | command | what it does |
 |---|---|
-| `make sim` | set-up, netlists, then the whole core from the bench cell at 300 lux at tt, charging Cbuff and pulsing DUMP; the plot lands in doc/plots/main_tt.png |
+| `make sim` | set-up, netlists, then the whole core from the bench cell at 300 lux at tt, charging Cbuff and pulsing DUMP, with a plot of VSC, VPV and DUMP in doc/plots/main_tt.png; it stops today with the convergence fault above, so no plot is committed yet |
 | `make test` | set-up, netlists, the measurement tests (pytest), then `signoff run` on every configuration in signoff/, each bench's wall time and the pending list; `.ci/run` calls it |
 | `make ron` | switch on-resistance over the cell range (DR6), recorded outside CI |
 

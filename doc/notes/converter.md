@@ -1,0 +1,50 @@
+# Power stage: switches and capacitor banks
+
+## Design
+
+The stage is the series-parallel 3x/2x converter of the architecture. In 3x, phase 1 charges
+both banks to VPV in parallel (S1 to S4), and phase 2 stacks VPV, C1 and C2 onto VSC (S5, S6,
+S7). In 2x, phase 2 puts both banks in parallel between VPV and VSC (S5, S8, S7, S9) and S6
+stays off.
+
+| switch | nodes | phase | device |
+|---|---|---|---|
+| S1 | C1T to VPV | 1 | transmission gate, NMOS 10 um, PMOS 5 um |
+| S2 | C1B to ground | 1 | NMOS 6 um |
+| S3 | C2T to VPV | 1 | transmission gate, PMOS on the selected well NW2 |
+| S4 | C2B to ground | 1 | NMOS 6 um |
+| S5 | C1B to VPV | 2 | transmission gate |
+| S6 | C1T to C2B | 2, 3x | PMOS 16 um, both ends near 2 VPV |
+| S7 | C2T to VSC | 2 | PMOS 10 um on NW2 |
+| S8 | C2B to VPV | 2, 2x | transmission gate |
+| S9 | C1T to VSC | 2, 2x | PMOS 10 um |
+
+All devices are sg13_hv with L = 0.45 um. NW2 is max(VSC, C2T), taken by two cross-coupled
+PMOS (MWA, MWB), so C2's top node can rise above VSC at a search start without forward
+biasing a drain (DR5).
+
+Each bank holds eight 20 pF cap_cmim units (115.4 um square). One is fixed and seven are
+switched by transmission gates (NMOS and PMOS 4 um) on the unit's Metal5 plate, so a disabled
+unit's plate does not switch. The Metal5 plate to substrate is modelled as 120 fF a unit
+(0.6%), because cap_cmim has no plate parasitic in ngspice. C1 is switched on its bottom node
+and C2 on its top node, where their Metal5 plates sit (DR7).
+
+## Parked units
+
+A disabled unit is shorted to the bank's common node by a small transmission gate (0.5 um),
+driven by the same static shifter outputs with the polarities swapped. The unit then holds no
+charge and its switched plate follows the common node, so it can neither float to 3.8 V at a
+search start (DR5) nor forward bias the off switch. The price is plate loss on the disabled
+units of bank 2 (about 0.2 uW a unit at 500 kHz), which only arises below c = 7.
+
+## Figures
+
+On-resistance from the ron bench (`make ron`, schematic, tt): at the efficiency point (VPV
+0.9 V, VSC 2.4 V) S1, S3 and S5 are 378 ohm, S2 and S4 290 ohm, S6 720 ohm and S7 667 ohm. The
+transmission gates are weakest at VPV 1.4 V and VSC 2.4 V, 1.74 kohm, where only the 2x ratio
+is used. One bank unit is 0.92 kohm at a 0.9 V node and 3.1 kohm at 1.4 V.
+
+The stage alone, with ideal 0/2.5 V gate drive at 520 kHz, VPV 0.9 V, VSC held at 2.5 V and
+every unit in, delivered 18.3 uW for 21.95 uW from VPV (83.5%), with R_out 1.13 times R_SSL
+(schematic run outside the benches, recorded here). With ag_ls and ag_drv driving the gates
+the drive power from VSC was 1.36 uW at 520 kHz.
