@@ -1,10 +1,10 @@
 Design review of the plan
 =========================
 
-The plan was reviewed once before design work, by reviewers who had only the specification and
-the plan. They worked concrete cases by hand (headroom, range, stability and start-up at the
-worst corner, the search's sequences, the CPU time of the longest run) and reported only faults
-they could show with a failing case. A second read of the plan later added six cases, S1 to S6
+The plan went through one review round before design work, with only the specification and the
+plan as input. Each fault below is a concrete case worked by hand (headroom, range, stability
+and start-up at the worst corner, the search's sequences, the CPU time of the longest run) that
+shows the plan failing. A second read of the plan later added six cases, S1 to S6
 below. Every fault was fixed in the plan without easing a limit. The last column says which
 test or run covers the fault and whether it exists in this tree.
 
