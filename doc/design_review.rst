@@ -5,7 +5,8 @@ The plan went through one review round before design work, with only the specifi
 plan as input. Each fault below is a concrete case worked by hand (headroom, range, stability
 and start-up at the worst corner, the search's sequences, the CPU time of the longest run) that
 shows the plan failing. A second read of the plan later added six cases, S1 to S6
-below. Every fault was fixed in the plan without easing a limit. The last column says which
+below. Every fault of the first round was fixed in the plan without easing a limit, and S1 is
+still open. The last column says which
 test or run covers the fault and whether it exists in this tree.
 
 .. list-table::
