@@ -24,6 +24,8 @@ All runs were at tt on the schematic netlists, each recorded in the eff bench's 
 | every bank unit enabled, or parked units (see the power-stage note) | stops |
 | well NW2, bank-1 bodies or S9 tied to an ideal source | stops |
 | the deadtime deck with a 2 nF, 100 ohm VSC instead of an ideal one | stops at 3.7 us |
+| the same deck with the code shifters replaced by ideal levels | runs its 12 us |
+| the eff deck with the code shifters replaced by ideal levels | stops at 9.8 us |
 
 ## Status
 
