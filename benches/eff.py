@@ -8,9 +8,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure.spice import Corner, SimulationError, deck_body, figures, run_deck  # noqa: E402
 import numpy as np  # noqa: E402
 
+from measure.spice import Corner, SimulationError, deck_body, figures, run_deck  # noqa: E402
 from measure.waves import MeasureError, efficiency, read_raw, window_mean  # noqa: E402
 
 VPV = 0.9

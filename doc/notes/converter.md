@@ -39,7 +39,8 @@ units of bank 2 (about 0.2 uW a unit at 500 kHz), which only arises below c = 7.
 
 ## Figures
 
-On-resistance from the ron bench (`make ron`, schematic, tt): at the efficiency point (VPV
+On-resistance from the ron bench (`make ron`, schematic, tt, run before the parking gates were
+added, which are off in an enabled unit): at the efficiency point (VPV
 0.9 V, VSC 2.4 V) S1, S3 and S5 are 378 ohm, S2 and S4 290 ohm, S6 720 ohm and S7 667 ohm. The
 transmission gates are weakest at VPV 1.4 V and VSC 2.4 V, 1.74 kohm, where only the 2x ratio
 is used. One bank unit is 0.92 kohm at a 0.9 V node and 3.1 kohm at 1.4 V.
