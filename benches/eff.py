@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """eff bench: power conversion efficiency at a 0.9 V cell, ratio 3x and 20 uW out."""
 
-import math
 import sys
 from pathlib import Path
 
