@@ -10,7 +10,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER ?= tt
 
-.PHONY: all setup netlist test pytest signoff sim ron clean
+.PHONY: all setup netlist test pytest signoff sim ron perturb clean
 
 all: netlist
 
@@ -52,6 +52,15 @@ sim: setup netlist
 # switch on-resistance over the cell range, recorded outside CI
 ron: netlist
 	signoff sim signoff/alpine_gather.toml ron --corner $(CORNER) --samples 0
+
+# perturbed copies of the whole-core decks at one corner, recorded outside CI
+PERTURB_CELLS := "ag_bias", "ag_comp", "ag_osc", "ag_nov", "ag_ls", "ag_drv", "ag_sw", "ag_capbank"
+perturb: setup netlist
+	@mkdir -p build/dev
+	@printf '%s\n' 'include = "signoff/alpine_gather.toml"' 'name = "perturb"' '' '[[bench]]' \
+	  'name = "perturb"' 'command = "python3 benches/perturb.py"' \
+	  'cell = [$(PERTURB_CELLS)]' 'minutes = 240' > build/dev/perturb.toml
+	signoff sim build/dev/perturb.toml perturb --corner $(CORNER) --samples 0
 
 clean:
 	rm -rf build

@@ -19,7 +19,9 @@ TARGET_UW = 20.0
 WINDOW_UW = (19.0, 21.0)
 FULL_RUNS = 3
 LOAD_A = 100e-6
+CBUFF = 2e-9
 VH, VL = 2.6, 2.4
+VSC0 = 2.59
 
 
 def oscillator_table(corner):
@@ -100,7 +102,8 @@ Cvl vl 0 10p
 Cbuff vsc 0 2n
 Vsca vsc vsca 0
 Vscd vsc vscd 0
-Bload vsc 0 i = {load}/(1+exp(-(v(dump)-{vdd}/2)/0.03))
+* load in tanh form: a logistic's exp overflows on a wild Newton iterate of DUMP
+Bload vsc 0 i = {load}/2*(1+tanh((v(dump)-{vdd}/2)/0.06))
 * power-down released at 1 us, so the bias starts as it does on a wake
 Vpd pds 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 Rpd pds pd 1k
@@ -109,17 +112,31 @@ Cpd pd 0 5f
 Rrsel 0 rsel 1k
 {codes}
 Xdut vpv vsc vsca vscd vdd 0 vh vl pd rsel f0 f1 f2 c0 c1 c2 c3 c4 c5 c6 dump ag_core
+
+* The run ends at the second falling edge of DUMP: the integrator counts DUMP-high time
+* (1 V a microsecond), so it passes 6 V only during the second dump.
+Bdumped 0 dumped i = 1u*(v(dump) > {vdd}/2 ? 1 : 0)
+Cdumped dumped 0 1p
+Bdone done 0 v = (v(dumped) > 6 ? 1 : 0)*(v(dump) < {vdd}/2 ? 1 : 0)
+
+* Cbuff starts just below VH, so the first dump comes as soon as the comparator is awake
 .ic v(vsc)={vsc0} v(vpv)={vpv} v(xdut.xconv.c1t)={vpv} v(xdut.xconv.c2t)={vpv}
-+ v(xdut.xconv.c1b)=0 v(xdut.xconv.c2b)=0
-.tran 5n {stop} 0 20n
++ v(xdut.xconv.c1b)=0 v(xdut.xconv.c2b)=0 v(dumped)=0
+.tran 5n {stop} 0 {max_step}
 .control
 set num_threads=1
-option method=gear reltol=1e-4 rshunt=1e12
-save v(vsc) v(vpv) v(dump) i(vpv) i(vdd) i(vvh) i(vvl) i(vsca) i(vscd)
+option {options}
+save v(vsc) v(vpv) v(dump) v(done) i(vpv) i(vdd) i(vvh) i(vvl) i(vsca) i(vscd)
+stop when v(done) > 0.5
 run
 write {raw} v(vsc) v(vpv) v(dump) i(vpv) i(vdd) i(vvh) i(vvl) i(vsca) i(vscd)
 .endc
 """
+
+# Whole-core decks run with a tight truncation-error control: with ngspice's default, a
+# step taken across a fast edge that is no breakpoint can fail Newton and never recover
+# (doc/notes/convergence.md).
+OPTIONS = "method=gear reltol=1e-4 rshunt=1e12 trtol=0.3"
 
 
 def code_sources(c, f, vdd):
@@ -133,45 +150,57 @@ def code_sources(c, f, vdd):
     return "\n".join(lines)
 
 
-def full_run(corner, c, f, expected_uw):
-    """Simulate ag_core with its load until three T_R periods after the first dump."""
-    t_r = 2e-9 * 0.2 * 2.5 / max(expected_uw * 1e-6, 5e-6)
-    stop = 4.2 * t_r + 15e-6
+def full_run(corner, c, f, expected_uw, vsc0=VSC0, max_step="20n"):
+    """Simulate ag_core with its load from just below VH to the second end of a dump.
+
+    Efficiency is taken over the whole period between the two falling edges of DUMP, where
+    VSC sits at the same lower trip point. The energy that Cbuff gains over that window is
+    small but is counted as delivered, so the figure is that of the steady state.
+    """
+    charge = CBUFF * (VH - VL) * (VH + VL) / 2 / max(expected_uw * 1e-6, 5e-6)
+    stop = 20e-6 + 2.5 * charge
     raw = corner.folder / f"eff_core_{c}_{f}.raw"
     body = CORE.format(c=c, f=f, vpv=VPV, vdd=corner.vdd, vh=VH, vl=VL, load=LOAD_A,
-                       codes=code_sources(c, f, corner.vdd), vsc0=2.57, stop=stop, raw=raw)
+                       codes=code_sources(c, f, corner.vdd), vsc0=vsc0, stop=stop, raw=raw,
+                       options=OPTIONS, max_step=max_step)
     run_deck(corner, f"eff_core_{c}_{f}", body, LEVELS)
     names = ["v(vsc)", "v(vpv)", "v(dump)", "i(vpv)", "i(vdd)", "i(vvh)", "i(vvl)",
              "i(vsca)", "i(vscd)"]
     waves = read_raw(raw, names)
+    time = waves["time"]
     vsc = waves["v(vsc)"]
     dump = waves["v(dump)"]
-    load = vsc * LOAD_A / (1 + np.exp(np.clip(-(dump - corner.vdd / 2) / 0.03, -60, 60)))
+    load = vsc * LOAD_A / 2 * (1 + np.tanh((dump - corner.vdd / 2) / 0.06))
     supplies = {
         "vpv": -waves["i(vpv)"] * VPV,
         "vdd": -waves["i(vdd)"] * corner.vdd,
         "vh": -waves["i(vvh)"] * VH,
         "vl": -waves["i(vvl)"] * VL,
     }
-    eff, p_load, drawn, (start, stop_t) = efficiency(waves["time"], dump, corner.vdd / 2,
-                                                      load, supplies, periods=2)
-    inside = (waves["time"] >= start) & (waves["time"] <= stop_t)
-    drive = window_mean(waves["time"], waves["i(vscd)"] * vsc, start, stop_t)
-    comparator = window_mean(waves["time"], waves["i(vsca)"] * vsc, start, stop_t)
-    vpv_mean = window_mean(waves["time"], waves["v(vpv)"], start, stop_t)
+    _, p_load, drawn, (start, stop_t) = efficiency(time, dump, corner.vdd / 2, load, supplies,
+                                                   periods=1, direction=-1)
+    v_start, v_stop = np.interp([start, stop_t], time, vsc)
+    p_store = CBUFF * (v_stop ** 2 - v_start ** 2) / 2 / (stop_t - start)
+    inside = (time >= start) & (time <= stop_t)
+    drive = window_mean(time, waves["i(vscd)"] * vsc, start, stop_t)
+    comparator = window_mean(time, waves["i(vsca)"] * vsc, start, stop_t)
+    vpv_mean = window_mean(time, waves["v(vpv)"], start, stop_t)
+    delivered = p_load + p_store
     return {
-        "eff_pct": 100 * eff,
-        "pout_uw": 1e6 * p_load,
+        "eff_pct": 100 * delivered / sum(drawn.values()),
+        "pout_uw": 1e6 * delivered,
         "vpv_v": vpv_mean,
         "vsc_min_v": float(vsc[inside].min()),
         "vsc_max_v": float(vsc[inside].max()),
+        "p_load_uw": 1e6 * p_load,
+        "p_store_uw": 1e6 * p_store,
         "p_vpv_uw": 1e6 * drawn["vpv"],
         "p_vdd_uw": 1e6 * drawn["vdd"],
         "p_ref_uw": 1e6 * (drawn["vh"] + drawn["vl"]),
         "p_drive_uw": 1e6 * drive,
         "p_comp_uw": 1e6 * comparator,
-        "loss_stage_uw": 1e6 * (drawn["vpv"] - p_load - drive - comparator),
-        "t_r_us": 1e6 * (stop_t - start) / 2,
+        "loss_stage_uw": 1e6 * (drawn["vpv"] - delivered - drive - comparator),
+        "t_r_us": 1e6 * (stop_t - start),
     }
 
 

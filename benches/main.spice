@@ -7,7 +7,8 @@
 Xcell pv 0 pv_cell lux=300
 Cin pv 0 10n
 Cbuff vsc 0 2n
-Bload vsc 0 i = 100u/(1+exp(-(v(dump)-{vdd}/2)/0.03))
+* load in tanh form: a logistic's exp overflows on a wild Newton iterate of DUMP
+Bload vsc 0 i = 50u*(1+tanh((v(dump)-{vdd}/2)/0.06))
 
 * supplies and references
 Vdd vdd 0 {vdd}
@@ -24,13 +25,15 @@ Rpd pds pd 1k
 Cpd pd 0 5f
 Rrsel 0 rsel 1k
 
-* code (7, 5) through the search's output impedance, stepping to (5, 5) at 200 us as a
-* frequency step of the search would; the step comes from CLK, unrelated to the phases
+* code (7, 2) through the search's output impedance, stepping to (5, 2) at 30 us as a
+* frequency step of the search would; the step comes from CLK, unrelated to the phases.
+* At 300 lux the cell is current-limited, so (7, 2) delivers about as much as (7, 5) with
+* a third of the edges to simulate.
 Vone ones 0 {vdd}
-Vstep steps 0 pwl(0 {vdd} 200u {vdd} 200.002u 0)
-Rf0 ones f0 1k
-Rf1 0 f1 1k
-Rf2 ones f2 1k
+Vstep steps 0 pwl(0 {vdd} 30u {vdd} 30.002u 0)
+Rf0 0 f0 1k
+Rf1 ones f1 1k
+Rf2 0 f2 1k
 Rc0 ones c0 1k
 Rc1 ones c1 1k
 Rc2 ones c2 1k
@@ -40,14 +43,22 @@ Rc5 steps c5 1k
 Rc6 steps c6 1k
 Xdut pv vsc vsc vsc vdd 0 vh vl pd rsel f0 f1 f2 c0 c1 c2 c3 c4 c5 c6 dump ag_core
 
-* Cbuff starts below VL and the cell near its operating point
-.ic v(vsc)=2.3 v(pv)=1.0 v(xdut.xconv.c1t)=1.0 v(xdut.xconv.c2t)=1.0
-+ v(xdut.xconv.c1b)=0 v(xdut.xconv.c2b)=0
-.tran 5n 300u 0 20n
+* The run ends with the third dump: the integrator counts DUMP-high time (1 V a
+* microsecond, about 4 V a dump), so it passes 10.5 V only during the third one.
+Bdumped 0 dumped i = 1u*(v(dump) > {vdd}/2 ? 1 : 0)
+Cdumped dumped 0 1p
+Bdone done 0 v = (v(dumped) > 10.5 ? 1 : 0)*(v(dump) < {vdd}/2 ? 1 : 0)
+
+* Cbuff starts just below VH and the cell near its operating point at this code
+.ic v(vsc)=2.59 v(pv)=0.98 v(xdut.xconv.c1t)=0.98 v(xdut.xconv.c2t)=0.98
++ v(xdut.xconv.c1b)=0 v(xdut.xconv.c2b)=0 v(dumped)=0
+.tran 5n 200u 0 20n
 .control
 set num_threads=1
-option method=gear reltol=1e-4 rshunt=1e12
-save v(vsc) v(pv) v(dump) v(xdut.ph2) v(xdut.ce5) v(xdut.ce6) v(vdd)
+* tight truncation-error control, as in every whole-core deck (doc/notes/convergence.md)
+option method=gear reltol=1e-4 rshunt=1e12 trtol=0.3
+save v(vsc) v(pv) v(dump) v(done) v(xdut.ph2) v(xdut.ce5) v(xdut.ce6) v(vdd)
+stop when v(done) > 0.5
 run
 write main.raw v(vsc) v(pv) v(dump) v(xdut.ph2) v(xdut.ce5) v(xdut.ce6)
 .endc

@@ -26,55 +26,58 @@ Rc4 ones c4 1k
 Rc5 0 c5 1k
 Rc6 0 c6 1k
 
-* A: released at 2 us with Cbuff at 2.3 V, powered down again at 40 us
-Xcella pva 0 pv_cell lux=300
-Cina pva 0 10n
-Cbufa vsca 0 2n
-Vpda pdas 0 pwl(0 {vdd} 2u {vdd} 2.001u 0 40u 0 40.001u {vdd})
-Rpda pdas pda 1k
-* PD wire load estimate
-Cpda pda 0 5f
-Bloada vsca 0 i = 100u/(1+exp(-(v(dumpa)-{vdd}/2)/0.03))
-Xa pva vsca vsca vsca vdd 0 vh vl pda rsel f0 f1 f2 c0 c1 c2 c3 c4 c5 c6 dumpa ag_core
+* cell, buffer and load
+Xcell pv 0 pv_cell lux=300
+Cin pv 0 10n
+Cbuff vsc 0 2n
+* load in tanh form: a logistic's exp overflows on a wild Newton iterate of DUMP
+Bload vsc 0 i = 50u*(1+tanh((v(dump)-{vdd}/2)/0.06))
 
-* B: woken at 1 us with Cbuff above VH, powered down 1 us into its first dump for 1 ms (DR9).
-* The bench times the power-down from DUMP with two integrators: 1 uA into 1 pF reaches 1 V
-* 1 us after DUMP rises, then 1 nA into 1 pF ends the power-down 1 ms later.
-Xcellb pvb 0 pv_cell lux=300
-Cinb pvb 0 10n
-Cbufb vscb 0 2n
-Bdumpt 0 tdump i = 1u*(v(dumpb) > {vdd/2} ? 1 : 0)*(v(tdump) < 1.05 ? 1 : 0)
+* Released at 1 us with Cbuff at 2.3 V, below VL. A bench charger then lifts Cbuff above VH
+* (500 uA for 1.6 us from 8 us), so the first dump comes without a long charge from the cell.
+Icharge 0 vsc pwl(0 0 8u 0 8.01u 500u 9.6u 500u 9.61u 0)
+
+* Power-down 1 us into that dump, held for 1 ms (DR9). Two integrators time it from DUMP:
+* 1 uA into 1 pF reaches 1 V 1 us after DUMP rises, then 1 nA into 1 pF ends it 1 ms later.
+Bdumpt 0 tdump i = 1u*(v(dump) > {vdd/2} ? 1 : 0)*(v(tdump) < 1.05 ? 1 : 0)
 Ctdump tdump 0 1p
 Bpdt 0 tpd i = 1n*(v(tdump) > 1 ? 1 : 0)
 Ctpd tpd 0 1p
-Bpdb pdbs 0 v = {vdd}*((time < 1u ? 1 : 0) + (v(tdump) > 1 ? 1 : 0)*(v(tpd) < 1 ? 1 : 0))
-Rpdb pdbs pdb 1k
-Cpdb pdb 0 5f
-Bloadb vscb 0 i = 100u/(1+exp(-(v(dumpb)-{vdd}/2)/0.03))
-Xb pvb vscb vscb vscb vdd 0 vh vl pdb rsel f0 f1 f2 c0 c1 c2 c3 c4 c5 c6 dumpb ag_core
+Bpd pds 0 v = {vdd}*((time < 1u ? 1 : 0) + (v(tdump) > 1 ? 1 : 0)*(v(tpd) < 1 ? 1 : 0))
+Rpd pds pd 1k
+* PD wire load estimate
+Cpd pd 0 5f
+Xdut pv vsc vsc vsc vdd 0 vh vl pd rsel f0 f1 f2 c0 c1 c2 c3 c4 c5 c6 dump ag_core
 
-.ic v(vsca)=2.3 v(pva)=1.3 v(vscb)=2.75 v(pvb)=1.3 v(tdump)=0 v(tpd)=0
-.tran 5n 1060u 0 50n
+.ic v(vsc)=2.3 v(pv)=1.3 v(tdump)=0 v(tpd)=0
+.tran 5n 1025u 0 50n
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 rshunt=1e12
-save v(vdd) v(vsca) v(vscb) v(dumpa) v(dumpb) v(pda) v(pdb) v(tdump) v(tpd) v(xa.xconv.g1) v(xa.xconv.g2b) v(xb.xconv.g1) v(xb.xconv.g2b)
+* tight truncation-error control, as in every whole-core deck (doc/notes/convergence.md)
+option method=gear reltol=1e-4 rshunt=1e12 trtol=0.3
+save v(vdd) v(vsc) v(dump) v(pd) v(tdump) v(tpd) v(xdut.xconv.g1) v(xdut.xconv.g2b)
 run
 let half = mean(v(vdd))/2
-meas tran t_rel_a when v(pda)=$&half fall=1
-meas tran t_g1_a when v(xa.xconv.g1)=1.15 rise=1
-meas tran t_g2_a when v(xa.xconv.g2b)=1.15 fall=1
+
+* release with VSC below VL
+meas tran t_rel_a when v(pd)=$&half fall=1
+meas tran vsc_rel_a find v(vsc) at=$&t_rel_a
+meas tran t_g1_a when v(xdut.xconv.g1)=1.15 rise=1
+meas tran t_g2_a when v(xdut.xconv.g2b)=1.15 fall=1
 let t_wake_us = (min(t_g1_a, t_g2_a) - t_rel_a)*1e6
 echo "t_wake_us = $&t_wake_us"
-meas tran t_dump_b when v(dumpb)=$&half rise=1
-meas tran t_pd_b when v(pdb)=$&half rise=1 td=1.5u
-meas tran t_rel_b when v(pdb)=$&half fall=1 td=1.5u
+echo "vsc_at_release_v = $&vsc_rel_a"
+
+* power-down during a dump, and the release after it
+meas tran t_dump_b when v(dump)=$&half rise=1
+meas tran t_pd_b when v(pd)=$&half rise=1 td=1.5u
+meas tran t_rel_b when v(pd)=$&half fall=1 td=1.5u
 let t_pd_settled = t_pd_b + 1u
-meas tran dump_b_pd max v(dumpb) from=$&t_pd_settled to=$&t_rel_b
-meas tran vsc_b_pd min v(vscb) from=$&t_pd_b to=$&t_rel_b
-meas tran t_g1_b when v(xb.xconv.g1)=1.15 rise=1 td=$&t_rel_b
-meas tran t_g2_b when v(xb.xconv.g2b)=1.15 fall=1 td=$&t_rel_b
+meas tran dump_b_pd max v(dump) from=$&t_pd_settled to=$&t_rel_b
+meas tran vsc_b_pd min v(vsc) from=$&t_pd_b to=$&t_rel_b
+meas tran t_g1_b when v(xdut.xconv.g1)=1.15 rise=1 td=$&t_rel_b
+meas tran t_g2_b when v(xdut.xconv.g2b)=1.15 fall=1 td=$&t_rel_b
 let t_wake_b_us = (min(t_g1_b, t_g2_b) - t_rel_b)*1e6
 let pd_after_dump_us = (t_pd_b - t_dump_b)*1e6
 let pd_length_us = (t_rel_b - t_pd_b)*1e6

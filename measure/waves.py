@@ -86,16 +86,18 @@ def window_mean(time, values, start, stop):
     return np.trapezoid(sampled, grid) / (stop - start)
 
 
-def efficiency(time, dump, level, load_power, supply_powers, periods=2):
+def efficiency(time, dump, level, load_power, supply_powers, periods=2, direction=+1):
     """Delivered over drawn power across the last whole DUMP periods.
 
     load_power is the instantaneous power into the load; supply_powers maps each supply
-    to the instantaneous power it delivers. Returns (efficiency, P_load, {supply: P},
-    (start, stop)). Fewer than periods + 1 rising edges is an error.
+    to the instantaneous power it delivers. The periods run between DUMP edges of the
+    given direction (+1 rising, -1 falling). Returns (efficiency, P_load, {supply: P},
+    (start, stop)). Fewer than periods + 1 such edges is an error.
     """
-    edges, _ = dump_periods(time, dump, level)
+    edges = crossings(time, dump, level, direction)
     if len(edges) < periods + 1:
-        raise MeasureError(f"{len(edges)} DUMP rising edges, {periods + 1} needed")
+        kind = "rising" if direction > 0 else "falling"
+        raise MeasureError(f"{len(edges)} DUMP {kind} edges, {periods + 1} needed")
     start, stop = edges[-periods - 1], edges[-1]
     p_load = window_mean(time, load_power, start, stop)
     drawn = {name: window_mean(time, power, start, stop) for name, power in supply_powers.items()}

@@ -91,6 +91,30 @@ def test_efficiency_takes_whole_periods_only():
     assert eff == pytest.approx(0.5, rel=1e-2)
 
 
+def test_efficiency_between_falling_edges():
+    # the load is on for 4 us of every 40 us period; a window between falling edges must
+    # hold one whole dump, and the partial dump before the first falling edge must not count
+    time = np.linspace(0, 100e-6, 100001)
+    phase = (time - 2e-6) % 40e-6
+    dump = np.where((time >= 2e-6) & (phase < 4e-6), 1.2, 0.0)
+    load = np.where(dump > 0.6, 250e-6, 0.0)
+    supply = np.where(time < 6e-6, 1.0, 50e-6)
+    eff, p_load, drawn, window = efficiency(time, dump, 0.6, load, {"vpv": supply},
+                                            periods=1, direction=-1)
+    assert window[0] == pytest.approx(46e-6, rel=1e-3)
+    assert window[1] == pytest.approx(86e-6, rel=1e-3)
+    assert p_load == pytest.approx(25e-6, rel=1e-3)
+    assert drawn["vpv"] == pytest.approx(50e-6, rel=1e-3)
+    assert eff == pytest.approx(0.5, rel=1e-3)
+
+
+def test_efficiency_counts_falling_edges():
+    time = np.linspace(0, 60e-6, 601)
+    dump = np.where((time > 10e-6) & (time < 15e-6), 1.2, 0.0)
+    with pytest.raises(MeasureError, match="falling edges"):
+        efficiency(time, dump, 0.6, dump, {"vpv": np.ones_like(time)}, periods=1, direction=-1)
+
+
 def test_window_mean_rejects_window_outside_record():
     time = np.linspace(0, 1, 11)
     with pytest.raises(MeasureError):
