@@ -10,56 +10,74 @@ C {iopin.sym} -400 -210 0 0 {name=p3 lab=VSS}
 C {ipin.sym} -400 -180 0 0 {name=p4 lab=IN}
 C {opin.sym} -400 -150 0 0 {name=p5 lab=OUT}
 C {opin.sym} -400 -120 0 0 {name=p6 lab=OUTB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPI l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPI l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=INB}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=IN}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MNI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {INB and IND carry the pull-down current of X and Y; equal widths put the trip a little below VDD/2} 40 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MNI l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=INB}
 C {lab_pin.sym} 220 30 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} 180 0 0 0 {name=l7 lab=IN}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MN1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=X}
-C {lab_pin.sym} 420 30 0 0 {name=l10 lab=VSS}
-C {lab_pin.sym} 380 0 0 0 {name=l11 lab=IN}
-C {lab_pin.sym} 420 0 0 0 {name=l12 lab=VSS}
-T {must overpower the PMOS at VDD 1.1 V, cold} 440 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MN2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=Y}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MPD l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 30 0 0 {name=l9 lab=IND}
+C {lab_pin.sym} 420 -30 0 0 {name=l10 lab=VDD}
+C {lab_pin.sym} 380 0 0 0 {name=l11 lab=INB}
+C {lab_pin.sym} 420 0 0 0 {name=l12 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MND l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=IND}
 C {lab_pin.sym} 620 30 0 0 {name=l14 lab=VSS}
 C {lab_pin.sym} 580 0 0 0 {name=l15 lab=INB}
 C {lab_pin.sym} 620 0 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MP1 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 30 0 0 {name=l17 lab=X}
-C {lab_pin.sym} 820 -30 0 0 {name=l18 lab=VSC}
-C {lab_pin.sym} 780 0 0 0 {name=l19 lab=Y}
-C {lab_pin.sym} 820 0 0 0 {name=l20 lab=VSC}
-T {weak, short fight} 840 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=MP2 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 30 0 0 {name=l21 lab=Y}
-C {lab_pin.sym} 1020 -30 0 0 {name=l22 lab=VSC}
-C {lab_pin.sym} 980 0 0 0 {name=l23 lab=X}
-C {lab_pin.sym} 1020 0 0 0 {name=l24 lab=VSC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MPOB l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 30 0 0 {name=l25 lab=OUTB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MN1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=X}
+C {lab_pin.sym} 820 30 0 0 {name=l18 lab=INB}
+C {lab_pin.sym} 780 0 0 0 {name=l19 lab=VDD}
+C {lab_pin.sym} 820 0 0 0 {name=l20 lab=VSS}
+T {gate at VDD, source driven: the full VDD drive beats the cross PMOS at ss -20 C, VSC 2.6 V, and the input never couples into X} 840 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=MN2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 0 {name=l21 lab=Y}
+C {lab_pin.sym} 1020 30 0 0 {name=l22 lab=IND}
+C {lab_pin.sym} 980 0 0 0 {name=l23 lab=VDD}
+C {lab_pin.sym} 1020 0 0 0 {name=l24 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MP1 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 30 0 0 {name=l25 lab=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l26 lab=VSC}
 C {lab_pin.sym} 1180 0 0 0 {name=l27 lab=Y}
 C {lab_pin.sym} 1220 0 0 0 {name=l28 lab=VSC}
-T {both outputs come from Y, so each switch turns on late and off early} 1240 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 0 0 0 {name=MNOB l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 -30 0 0 {name=l29 lab=OUTB}
-C {lab_pin.sym} 1420 30 0 0 {name=l30 lab=VSS}
-C {lab_pin.sym} 1380 0 0 0 {name=l31 lab=Y}
-C {lab_pin.sym} 1420 0 0 0 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MPO l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 230 0 0 {name=l33 lab=OUT}
+T {minimum width and 1 um long: weak enough to lose clearly, still restores X in about 1 ns} 1240 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 0 0 0 {name=MP2 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 30 0 0 {name=l29 lab=Y}
+C {lab_pin.sym} 1420 -30 0 0 {name=l30 lab=VSC}
+C {lab_pin.sym} 1380 0 0 0 {name=l31 lab=X}
+C {lab_pin.sym} 1420 0 0 0 {name=l32 lab=VSC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MPOB l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 230 0 0 {name=l33 lab=OUTB}
 C {lab_pin.sym} 20 170 0 0 {name=l34 lab=VSC}
-C {lab_pin.sym} -20 200 0 0 {name=l35 lab=OUTB}
+C {lab_pin.sym} -20 200 0 0 {name=l35 lab=Y}
 C {lab_pin.sym} 20 200 0 0 {name=l36 lab=VSC}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=MNO l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 170 0 0 {name=l37 lab=OUT}
+T {both outputs come from Y, so OUTB always leads OUT by one stage} 40 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=MNOB l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 170 0 0 {name=l37 lab=OUTB}
 C {lab_pin.sym} 220 230 0 0 {name=l38 lab=VSS}
-C {lab_pin.sym} 180 200 0 0 {name=l39 lab=OUTB}
+C {lab_pin.sym} 180 200 0 0 {name=l39 lab=Y}
 C {lab_pin.sym} 220 200 0 0 {name=l40 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 200 0 0 {name=MPO l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 230 0 0 {name=l41 lab=OUT}
+C {lab_pin.sym} 420 170 0 0 {name=l42 lab=VSC}
+C {lab_pin.sym} 380 200 0 0 {name=l43 lab=OUTB}
+C {lab_pin.sym} 420 200 0 0 {name=l44 lab=VSC}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MNO l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 170 0 0 {name=l45 lab=OUT}
+C {lab_pin.sym} 620 230 0 0 {name=l46 lab=VSS}
+C {lab_pin.sym} 580 200 0 0 {name=l47 lab=OUTB}
+C {lab_pin.sym} 620 200 0 0 {name=l48 lab=VSS}
+C {capa.sym} 800 200 0 0 {name=CWX m=1 value=0.5f}
+C {lab_pin.sym} 800 170 0 0 {name=l49 lab=X}
+C {lab_pin.sym} 800 230 0 0 {name=l50 lab=VSS}
+C {capa.sym} 1000 200 0 0 {name=CWY m=1 value=0.5f}
+C {lab_pin.sym} 1000 170 0 0 {name=l51 lab=Y}
+C {lab_pin.sym} 1000 230 0 0 {name=l52 lab=VSS}
+T {wire load estimates of the cross-coupled nets} 780 260 0 0 0.2 0.2 {}
