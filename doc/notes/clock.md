@@ -62,10 +62,10 @@ the same NOR3 with a grounded third input, so all four outputs see the same dela
 
 ## Level shifter (ag_ls) and driver (ag_drv)
 
-ag_ls is a cross-coupled shifter with hv NMOS pull-downs (1 um / 0.45 um) and weak hv PMOS
-loads (0.3 um / 0.45 um), so it switches at VDD 1.1 V against VSC 2.4 V when cold. An lv
-inverter on VDD makes the complementary input. Both outputs are taken from the same node Y,
-OUTB through one hv inverter and OUT through a second one. Y rises slowly (through the weak
+ag_ls is a cross-coupled shifter whose hv NMOS pull-downs have their gates at VDD and are
+driven at their sources by two lv inverters, with weak hv PMOS loads (0.3 um / 1 um). The
+shifter has its own note (shifter.md). Both outputs are taken from the same node Y, OUTB
+through one hv inverter and OUT through a second one. Y rises slowly (through the weak
 PMOS) and falls quickly (through the NMOS). Because of this, every switch, NMOS or PMOS, is
 turned on by the slow edge of its shifter and turned off by the fast one. The shifter's
 own asymmetry adds to the dead time instead of eating into it, and OUT and OUTB differ by a
@@ -83,7 +83,9 @@ judging by f0). ratio_min and ratio_max are taken over the seven pairs of adjace
 and each code is measured 6 us after PD release. The dead time is taken at VSC/2 on lumped gate loads (0.15 pF on
 NMOS gates, 0.1 pF on PMOS gates), over every pair of an off-going and an on-coming gate,
 both transitions and both RSEL values, with the oscillator at code 7. The power figures of
-the clock chain are at that corner's code-7 frequency.
+the clock chain are at that corner's code-7 frequency. The dead times, p_ls_drv_uw and
+e_ls_edge_fj in this table were made with the first shifter (gate-driven 1 um pull-downs),
+before its redesign.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
