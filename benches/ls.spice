@@ -26,9 +26,9 @@ Cwob outb 0 2f
 Cgn gn 0 150f
 Cgp gp 0 100f
 
-* trtol 0.3 tightens the step control. Without it one ss_cold mismatch sample in 50 stopped
-* with 'timestep too small' in the slow falling flip at VSC 2.0 V.
-.option method=gear reltol=1e-4 trtol=0.3
+* A 1e12 ohm shunt on every node, as in the converter decks. Without it one ss_cold mismatch
+* sample in 50 stopped with 'timestep too small' at a flip on the slow ramp.
+.option method=gear reltol=1e-4 rshunt=1e12
 .tran 1n 97.5u 0 10n
 
 .control
