@@ -15,7 +15,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l1 lab=INB}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=IN}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {INB and IND carry the pull-down current of X and Y; equal widths put the trip a little below VDD/2} 40 -70 0 0 0.2 0.2 {}
+T {INB and IND sink the pull-down current of X and Y. Equal widths put the trip a little below VDD/2} 40 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MNI l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=INB}
 C {lab_pin.sym} 220 30 0 0 {name=l6 lab=VSS}
@@ -36,7 +36,7 @@ C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=X}
 C {lab_pin.sym} 820 30 0 0 {name=l18 lab=INB}
 C {lab_pin.sym} 780 0 0 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 820 0 0 0 {name=l20 lab=VSS}
-T {gate at VDD, source driven: the full VDD drive beats the cross PMOS at ss -20 C, VSC 2.6 V, and the input never couples into X} 840 -70 0 0 0.2 0.2 {}
+T {gate at VDD and source on INB, so it has the full VDD of drive against MP1 at ss, -20 C, VSC 2.6 V, and IN never couples into X} 840 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=MN2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l21 lab=Y}
 C {lab_pin.sym} 1020 30 0 0 {name=l22 lab=IND}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 1220 30 0 0 {name=l25 lab=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l26 lab=VSC}
 C {lab_pin.sym} 1180 0 0 0 {name=l27 lab=Y}
 C {lab_pin.sym} 1220 0 0 0 {name=l28 lab=VSC}
-T {minimum width and 1 um long: weak enough to lose clearly, still restores X in about 1 ns} 1240 -70 0 0 0.2 0.2 {}
+T {minimum width and 1 um long, so it loses clearly and still restores X in about 1 ns} 1240 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 0 0 0 {name=MP2 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 30 0 0 {name=l29 lab=Y}
 C {lab_pin.sym} 1420 -30 0 0 {name=l30 lab=VSC}
