@@ -27,7 +27,7 @@ Driving the sources instead of the gates has three effects that we rely on.
 - The flip no longer waits for IN to pass the hv NMOS threshold (about 0.73 V at ss,
   -20 C). It happens once INB has fallen a threshold below VDD, and the inverter's gain
   turns that into an input level just above the inverter's trip point. At ss_cold with VSC
-  at 2.6 V the shifter flips at 58% of VDD, where the first cut needed 92%.
+  at 2.6 V the shifter flips at 59% of VDD, where the first cut needed 92%.
 - The input never couples into X or Y, because the pull-down gates do not move.
 - A node about to rise is first lifted to about VDD minus a threshold by its own inverter,
   through the pull-down conducting backwards, so it does not float low while the other side
@@ -104,14 +104,14 @@ bench, and run 20 us with gear and reltol 1e-4 and no shunt. One set is ten freq
 each corner, 120 runs. A shorter set has five frequencies, 60 runs. These runs were made by
 hand on the schematic netlists, with the corner libraries that signoff writes.
 
-| shifter | runs to the end |
-|---|---|
-| first cut (1 um gate-driven pull-down, 0.3 / 0.45 um PMOS) | 112 of 120, 59 of 60 |
-| first cut with a series limiter PMOS on each pull-up, gated by the input | 9 of 10 (tt and ss_cold only) |
-| lv pull-down under an hv cascode, first-cut PMOS | 56 of 60 |
-| the same with the series limiter | 36 of 60 |
-| 4 um gate-driven pull-down, 0.3 / 1 um PMOS | 120 of 120, 58 of 60 |
-| this design | 120 of 120 |
+| shifter | runs to the end, 120-run set | runs to the end, 60-run set |
+|---|---|---|
+| first cut (1 um gate-driven pull-down, 0.3 / 0.45 um PMOS) | 112 | 59 |
+| first cut with a series limiter PMOS on each pull-up, gated by the input | | 9 of the 10 at tt and ss_cold |
+| lv pull-down under an hv cascode, first-cut PMOS | | 56 |
+| the same with the series limiter | | 36 |
+| 4 um gate-driven pull-down, 0.3 / 1 um PMOS | 120 | 58 |
+| this design | 120 | |
 
 A stop always has the same form. The step is cut to 1e-20 s at a flip and nothing converges
 again. Every small change to the deck (0.1 fF more on every node, another maximum step, a
@@ -130,23 +130,28 @@ on the samples.
 ## In place
 
 The deadtime bench (two ag_conv from ag_osc and ag_nov, VSC ideal) stopped with "timestep too
-small" at about 3.7 us with the first cut. With this shifter it runs to its end (12 us):
+small" at 3.65 us at tt with the first cut (a copy of the deck that signoff writes, the first
+cut swapped in). With this shifter it runs to its end (12 us):
 
 | run | result |
 |---|---|
 | `signoff sim signoff/alpine_gather.toml deadtime --corner tt --samples 0` | to the end in about 7 minutes, dt_ns 8.91 to 9.38 |
 | the same at ff_hot | to the end in about 10 minutes, dt_ns 7.85 to 8.31 |
 | the same at ss_cold | stops at its operating point (gmin and source stepping fail) |
-| PERTURBED |
+| copies of the tt deck, maximum step 4 and 6 ns instead of 5 ns | both to the end, dt_ns 8.91 to 9.38 |
 
 dt_ns gives the least and the most gap of each transition (ph1 to ph2, ph2 to ph1) in each
 ratio, over 18 to 52 transitions each. The ss_cold operating point fails in the same way with
 the first cut swapped into a copy of the deck, so it is the known ss_cold start-up fault of
-the whole-core runs, not the shifter.
+the whole-core runs, not the shifter. Three more copies, with tt models but VDD at 1.3 V and VSC
+at 2.6 V, also ran to the end (7.87 to 8.34 ns).
 
 The ctrl bench carries the four phase shifters' VDD side. With this shifter
 `signoff sim signoff/alpine_gather.toml ctrl --corner tt --samples 0` gives p_ctrl_uw 1.82
-(1.12 uW from VDD, 0.70 uW from VSC) against the 4 uW row. CTRLOLD
+(1.12 uW from VDD, 0.70 uW from VSC), against 1.73 uW (1.04 uW from VDD) for a copy of
+the same deck with the first cut swapped in. The 0.09 uW more from VDD pays for the second
+inverter and for lifting the rising node, at the top oscillator code (1.3 MHz). The row
+allows 4 uW.
 
 ## Design failures met
 
