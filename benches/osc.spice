@@ -34,6 +34,7 @@ X2 vdd 0 clk 0 pd ph1 ph2 ph2_3x ph2_2x ag_nov
 * PD is high at t = 0, so the operating point is the held state. ag_nov's
 * delay chain does not converge from zero on its own, so its held state is
 * given as a nodeset.
+.nodeset v(x1.a)=0 v(x1.b)={vdd} v(x1.c)={vdd}
 .nodeset v(x2.ckb)={vdd} v(x2.n1)=0 v(x2.n2)={vdd} v(x2.dl1)={vdd} v(x2.dl2)=0 v(x2.fb1)=0 v(x2.fb2)={vdd}
 
 * trtol 0.3 keeps the step short enough to resolve the CLK edge, which has no
