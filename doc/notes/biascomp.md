@@ -168,9 +168,9 @@ The startup rows come from the present ag_bias, with
 at each corner. Every other figure here, including the crossings below, was made before the
 kick path was reordered (see the design failures) and has not been rerun. The change acts only
 while the core starts, so the comparator's rows are not expected to move, but comp_ready_us and
-the power-down leakage may shift slightly. In the new order MP3 blocks the full VDD in
-power-down (0.3 µm x 1 µm lv PMOS, well under 1 nA at ff_hot by its size), where before it
-shared it with MP4.
+the power-down leakage may shift slightly. In the new order MP3 alone blocks the full VDD in
+power-down, where before it shared it with MP4. A lone MP3 at Vgs = 0 and 1.3 V leaks 0.08 nA
+at ff_hot (an operating point outside signoff).
 
 The crossings below were run once without mismatch, outside signoff, with the kit's corner
 libraries and the hyst deck. None of them shows a DUMP edge during the wake.

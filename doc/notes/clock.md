@@ -12,37 +12,51 @@ IB, and the NMOS starvers are set by a second branch (MPR into the diode MNR). E
 therefore charged and discharged at 100 nA and swings rail to rail, so the period is
 proportional to the node capacitance and, to first order, nothing else.
 
-Every ring node (A, B, C) carries the same load: a fixed cap_cmim of 17.3 fF (CFA, CFB,
-CFC) and a bank of seven cap_cmim whose bottom plates go to VSS through hv NMOS switches.
-The code F2..F0 is decoded to a thermometer T0..T6, where Ti is high for code <= i. At code
-7 every bank capacitor is off and the ring runs at its top frequency. Each step down in
-code adds one capacitor, sized so that the total node capacitance grows by 1.39 per step.
-The bank is the same on all three nodes, because a ring with one heavy node does not swing
-that node rail to rail (see the design failures below).
+Every ring node (A, B, C) carries the same load: a fixed cap_cmim (CFA, CFB, CFC) and a bank
+of seven cap_cmim whose bottom plates go to VSS through hv NMOS switches. The code F2..F0 is
+decoded to a thermometer T0..T6, where Ti is high for code <= i. At code 7 every bank
+capacitor is off and the ring runs at its top frequency. Each step down in code adds one
+capacitor, sized so that the period grows by about 1.39 per step. The bank is the same on
+all three nodes, because a ring with one heavy node does not swing that node rail to rail
+(see the design failures below).
 
-| capacitor (each node) | nominal value | cap_cmim side | switched in for |
+An idle capacitor's bottom plate is tied to its own ring node by a small lv PMOS (MTA0 to
+MTC6) whose gate is the same Ti. With Ti low the PMOS is on and the plate follows the node,
+so the idle capacitor carries no charge and no junction is forward biased. With Ti high the
+switch holds the plate at VSS and the PMOS is off. The tie is the smallest lv PMOS, because
+its channel loads the node while the capacitor is idle. Each idle capacitor still adds about
+0.4 fF to its node, and the bank is trimmed with that load in place.
+
+| capacitor (each node) | cap_cmim side | value at tt | switched in for |
 |---|---|---|---|
-| CF | 17.3 fF | 3.34 um | always |
-| C6 | 8.7 fF | 2.35 um | code <= 6 |
-| C5 | 11.7 fF | 2.74 um | code <= 5 |
-| C4 | 15.6 fF | 3.18 um | code <= 4 |
-| C3 | 21.3 fF | 3.72 um | code <= 3 |
-| C2 | 29.4 fF | 4.37 um | code <= 2 |
-| C1 | 40.8 fF | 5.16 um | code <= 1 |
-| C0 | 56.9 fF | 6.11 um | code 0 |
+| CF | 3.11 um | 15.0 fF | always |
+| C6 | 2.32 um | 8.4 fF | code <= 6 |
+| C5 | 2.73 um | 11.6 fF | code <= 5 |
+| C4 | 3.25 um | 16.4 fF | code <= 4 |
+| C3 | 3.86 um | 23.0 fF | code <= 3 |
+| C2 | 4.43 um | 30.1 fF | code <= 2 |
+| C1 | 5.20 um | 41.4 fF | code <= 1 |
+| C0 | 6.10 um | 56.8 fF | code 0 |
 
-The smallest step is 8.7 fF, which cap_cmim draws comfortably, so no MOS capacitors are
-used. The steps are trimmed by a few percent away from the exact geometric series, with
-ag_bias feeding IB, so that every adjacent ratio lands between 1.37 and 1.43 at all
-three corners.
+The sides were fitted with ag_bias feeding IB. At each corner the period follows
+T = b (CF + Cp + sum of the selected C - 0.4 fF per idle capacitor) within 0.03 %, with
+Cp about 5.3 fF of MOS capacitance per node. cap_cmim follows the capacitor corner and Cp
+does not, so the top steps open at ss_cold (wcs) and close at ff_hot (bcs). The sides
+centre the spread of all three corners in the 1.34 to 1.45 window.
 
-A fourth starved stage, the same as the ring stages, buffers node C. It keeps the three
-ring nodes equally loaded and limits the crowbar current on the slow ring edge to the
-starved current. A long-channel inverter and a NOR with PD follow it and drive CLK.
+A fourth starved stage, the same as the ring stages, buffers node C into CS. It keeps the
+three ring nodes equally loaded and limits the crowbar current on the slow ring edge to the
+starved current. CS still moves at only about 30 mV/ns, so the next stage is a weak, long
+inverter (CB). The NOR with PD follows it (CD), and two minimum inverters make CLK. Each
+stage sees an input edge fast enough for its own strength, so the crowbar charge stays
+small, and CLK has edges of 0.1 to 0.25 ns.
 
-In power-down, MPHOLD holds C high and the NOR holds CLK low. With ag_bias off, the ring has
-no current and stops. On release, C is the only node out of step with its input, so it
-moves first and the first CLK rise comes one stage delay after the bias current is back.
+In power-down every ring node is held: MPHOLD holds C high, MNHOLDA holds A low and MPHOLDB
+holds B high, which is the state the ring would have with C one step out of turn. MNHOLDCS
+holds CS low, the NOR holds CD low and CLK low, and MPHOLDIB and MNHOLDNB keep the starvers
+off while ag_bias is off. The operating point in power-down therefore has one solution. On
+release, C is the only node out of step with its input, so it moves first and the first CLK
+rise comes one stage delay after the bias current is back.
 
 ## Non-overlap generator (ag_nov)
 
@@ -78,21 +92,45 @@ capacitance small next to the gate it drives.
 ## Results
 
 Schematic netlists, no mismatch, with ag_bias feeding IB. The frequencies at ss_cold and
-ff_hot follow ag_bias's own current at those corners (about 0.66 and 1.44 times nominal,
+ff_hot follow ag_bias's own current at those corners (about 0.66 and 1.43 times nominal,
 judging by f0). ratio_min and ratio_max are taken over the seven pairs of adjacent codes,
-and each code is measured 6 us after PD release. The dead time is taken at VSC/2 on lumped gate loads (0.15 pF on
-NMOS gates, 0.1 pF on PMOS gates), over every pair of an off-going and an on-coming gate,
-both transitions and both RSEL values, with the oscillator at code 7. The power figures of
-the clock chain are at that corner's code-7 frequency.
+and each code is measured 6 us after PD release. The oscillator rows were run with
+
+    signoff sim signoff/alpine_gather.toml osc --corner CORNER --samples 0
+
+at each corner. The CLK edges come from copies of the same deck with extra measurements,
+run outside signoff.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| f0_khz (code 0) | 130.8 | 86.7 | 188.1 |
-| f7_khz (code 7) | 1311 | 890 | 1845 |
-| ratio_min | 1.379 | 1.382 | 1.376 |
-| ratio_max | 1.417 | 1.429 | 1.408 |
-| p_osc_uw (code 7) | 0.54 | 0.26 | 1.24 |
-| PD release to first CLK rise, code 0 (us) | 0.78 | 0.67 | 1.51 |
+| f0_khz (code 0) | @F0_TT@ | @F0_SS@ | @F0_FF@ |
+| f7_khz (code 7) | @F7_TT@ | @F7_SS@ | @F7_FF@ |
+| ratio_min | @RMIN_TT@ | @RMIN_SS@ | @RMIN_FF@ |
+| ratio_max | @RMAX_TT@ | @RMAX_SS@ | @RMAX_FF@ |
+| p_osc_uw (code 7) | @P_TT@ | @P_SS@ | @P_FF@ |
+| PD release to first CLK rise, code 0 (us) | @TS_TT@ | @TS_SS@ | @TS_FF@ |
+| CLK edge, 10-90 %, rise and fall (ns) | 0.11 to 0.15 | 0.17 to 0.24 | 0.08 to 0.11 |
+| idle plate, lowest level at code 7 (mV) | +20 | +22 | +19 |
+
+In power-down CLK stays below 1 uV (pd_clk_max_v). The operating point of every code is
+found directly, without gmin or source stepping, at tt and ss_cold, and at ff_hot for
+every code but @FF_GMIN@, which goes through dynamic gmin stepping to a true DC solution.
+The transient fallback is never used.
+
+The control power, with ag_bias, ag_comp, ag_osc at code 7 and ag_nov on all supplies,
+is 1.73 uW at tt (p_ctrl_uw, of which 1.03 uW from VDD and 0.70 uW from VSC), from
+
+    signoff sim signoff/alpine_gather.toml ctrl --corner tt --samples 0
+
+The rows below come from the deadtime bench and separate power runs made with the
+previous ag_osc, whose CLK edges were about 1 ns. They have not been rerun with this
+oscillator. The dead time is taken at VSC/2 on lumped gate loads (0.15 pF on NMOS gates,
+0.1 pF on PMOS gates), over every pair of an off-going and an on-coming gate, both
+transitions and both RSEL values, with the oscillator at code 7. The power figures of the
+clock chain are at that corner's code-7 frequency.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
 | dt_ns, least | 8.6 | 10.0 | 7.6 |
 | dt_ns, most | 9.4 | 10.9 | 8.4 |
 | gate edge, 10-90 %, worst (ns) | 1.9 | 2.2 | 1.7 |
@@ -140,15 +178,51 @@ settled, mostly at node pd, which is fed through 10 kOhm and loads only a few ga
 decks now put a 5 fF wire load estimate on pd and on CLK, and the oscillator deck limits
 the step to 1/400 of the expected period.
 
+**Idle plates floated.** An idle capacitor's bottom plate was connected only to its off
+switch, so its level was set by junction leakage. In the whole-core transient it was pulled
+to about -0.45 V by the switch's drain junction on every falling edge, and code 7, where every
+plate is idle, stopped with 'timestep too small' at 2.3 us while code 0 ran. Each plate is now
+tied to its own node by a PMOS on the same Ti, so it follows the node. Parking the plate on a
+rail instead would have left the idle capacitor loading the node. The ties' channels cut f7
+from 1.31 MHz to 1.18 MHz and every ratio to about 1.365, so CF and the bank were refitted.
+
+**Slow CLK edges.** The weak inverter on CS drove the output NOR directly. CB moved over
+about 10 ns, CLK's edges took about 1.1 ns, and the oscillator's supply current peaked at
+4 to 13 uA while CB crossed the NOR's threshold. The whole-core stops recorded so far fall in that window, while CS falls
+through about 0.5 V and CB leaves 0 V. The NOR now follows the weak stage and two minimum
+inverters drive CLK, which gives 0.1 to 0.25 ns edges at the same code-7 power (0.54 uW at
+tt).
+
+**A longer output chain broke the operating point.** The first sharper output put three
+inverters between the weak stage and the NOR. From an all-zero start Newton could not settle
+that chain, and at ss_cold four codes went through gmin and source stepping into a
+transient operating point that failed with 'timestep too small'.
+With the PD gate right after the weak stage, every later node is one stage from PD.
+
+**The operating point needed the transient fallback.** In power-down A, B, CS and the
+starver gates had no defined level, and at ss_cold the osc bench reached its operating point
+only through the transient fallback. All of them are now held while PD is high, and the bench
+gives ag_nov the same PD as ag_core does. ag_nov's delay chain still does not converge from an
+all-zero start, so the bench seeds the held ring nodes and ag_nov's latch with nodesets.
+
+**The fast CLK edge stopped the run.** With the sharper output, code 7 at tt stopped with
+'timestep too small' at 2.56 us, just as CS fell through 0.47 V and the NOR began to switch.
+At a step of period/400 (1.9 ns) one step spans the edge of three stages and ag_nov. With
+trtol at 0.3 that run and 14 copies at tt and ff_hot with other step limits (half of them
+with itl4 = 50) went through, but the signoff
+run at ff_hot stopped once at code 7 (23 us), so the osc bench now runs with trtol 0.1. The
+ctrl bench runs with trtol 0.3. Both are tighter accuracy settings.
+
 ## Open points
 
-- The ratio margins are about 0.02 at the top and 0.04 at the bottom of the window, and no
-  mismatch run has been made. A 50-sample run is the next step. More fixed capacitance per
-  node at a higher stage current is the lever if it fails.
-- The steps were trimmed against the ag_bias netlist of this work. If ag_bias changes
-  (in particular its output stage), the oscillator bench must be rerun, because the top
-  ratios depend on the source that feeds IB.
-- The top step sits at 1.42 to 1.43 at tt and ss_cold. Trimming C6 down by about 5 %
-  would centre it.
+- The ratio margins are about 0.04 at both ends of the window, and no mismatch run has been
+  made. A 50-sample run is the next step. More fixed capacitance per node at a higher stage
+  current is the lever if it fails, because it also shrinks the corner spread that Cp causes.
+- The steps were fitted against the ag_bias netlist of this work. If ag_bias changes (in
+  particular its output stage), the oscillator bench must be rerun, because the top ratios
+  depend on the source that feeds IB.
+- The sharper CLK edge makes a run more likely to stop where no breakpoint falls on the edge.
+  The deadtime, nov, wake, pd, eff and main decks, which all run ag_osc, have not been rerun
+  with it, and may need the same trtol.
 - p_ls_drv_uw is dominated by the gate loads. The shifters and drivers add about 1.3 uW
   at the tt top code, or roughly 0.5 uW at 520 kHz.
