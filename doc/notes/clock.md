@@ -103,19 +103,23 @@ run outside signoff.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| f0_khz (code 0) | @F0_TT@ | @F0_SS@ | @F0_FF@ |
-| f7_khz (code 7) | @F7_TT@ | @F7_SS@ | @F7_FF@ |
-| ratio_min | @RMIN_TT@ | @RMIN_SS@ | @RMIN_FF@ |
-| ratio_max | @RMAX_TT@ | @RMAX_SS@ | @RMAX_FF@ |
-| p_osc_uw (code 7) | @P_TT@ | @P_SS@ | @P_FF@ |
-| PD release to first CLK rise, code 0 (us) | @TS_TT@ | @TS_SS@ | @TS_FF@ |
+| f0_khz (code 0) | 129.6 | 85.9 | 185.4 |
+| f7_khz (code 7) | 1308 | 895 | 1803 |
+| ratio_min | 1.379 | 1.381 | 1.377 |
+| ratio_max | 1.406 | 1.412 | 1.400 |
+| p_osc_uw (code 7) | 0.54 | 0.26 | 1.19 |
+| PD release to first CLK rise, code 0 (us) | 0.21 | 0.28 | 0.18 |
 | CLK edge, 10-90 %, rise and fall (ns) | 0.11 to 0.15 | 0.17 to 0.24 | 0.08 to 0.11 |
 | idle plate, lowest level at code 7 (mV) | +20 | +22 | +19 |
 
-In power-down CLK stays below 1 uV (pd_clk_max_v). The operating point of every code is
+In power-down CLK stays below 10 uV (pd_clk_max_v). The operating point of every code is
 found directly, without gmin or source stepping, at tt and ss_cold, and at ff_hot for
-every code but @FF_GMIN@, which goes through dynamic gmin stepping to a true DC solution.
-The transient fallback is never used.
+every code but one, which goes through dynamic gmin stepping to a true DC solution. The
+transient fallback is never used.
+
+The ff_hot run printed every figure above, but its code-2 transient stopped with 'timestep
+too small' at 23 us, after its three measured periods, so signoff counts the run as failed
+and the ff_hot rows stand unmet for now (see the design failures).
 
 The control power, with ag_bias, ag_comp, ag_osc at code 7 and ag_nov on all supplies,
 is 1.73 uW at tt (p_ctrl_uw, of which 1.03 uW from VDD and 0.70 uW from VSC), from
@@ -208,10 +212,10 @@ all-zero start, so the bench seeds the held ring nodes and ag_nov's latch with n
 **The fast CLK edge stopped the run.** With the sharper output, code 7 at tt stopped with
 'timestep too small' at 2.56 us, just as CS fell through 0.47 V and the NOR began to switch.
 At a step of period/400 (1.9 ns) one step spans the edge of three stages and ag_nov. With
-trtol at 0.3 that run and 14 copies at tt and ff_hot with other step limits (half of them
-with itl4 = 50) went through, but the signoff
-run at ff_hot stopped once at code 7 (23 us), so the osc bench now runs with trtol 0.1. The
-ctrl bench runs with trtol 0.3. Both are tighter accuracy settings.
+trtol at 0.3 (a tighter accuracy setting) that run and 14 copies of code 7 at tt and ff_hot
+with other step limits (half of them with itl4 = 50) went through, and the osc and ctrl
+benches now use it. The osc bench then ran clean at tt and ss_cold, but at ff_hot code 2
+stopped at 23 us. trtol 0.1 did not finish code 0 in 14 minutes, so it is no remedy for CI.
 
 ## Open points
 
@@ -221,6 +225,8 @@ ctrl bench runs with trtol 0.3. Both are tighter accuracy settings.
 - The steps were fitted against the ag_bias netlist of this work. If ag_bias changes (in
   particular its output stage), the oscillator bench must be rerun, because the top ratios
   depend on the source that feeds IB.
+- The osc bench at ff_hot stops at code 2 (23 us), after every figure is printed, so its two
+  ratio rows are unmet there until a run goes through.
 - The sharper CLK edge makes a run more likely to stop where no breakpoint falls on the edge.
   The deadtime, nov, wake, pd, eff and main decks, which all run ag_osc, have not been rerun
   with it, and may need the same trtol.
