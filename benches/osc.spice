@@ -37,9 +37,7 @@ X2 vdd 0 clk 0 pd ph1 ph2 ph2_3x ph2_2x ag_nov
 .nodeset v(x1.a)=0 v(x1.b)={vdd} v(x1.c)={vdd}
 .nodeset v(x2.ckb)={vdd} v(x2.n1)=0 v(x2.n2)={vdd} v(x2.dl1)={vdd} v(x2.dl2)=0 v(x2.fb1)=0 v(x2.fb2)={vdd}
 
-* trtol 0.3 keeps the step short enough to resolve the CLK edge, which has no
-* breakpoint; with the default some codes stopped with "timestep too small"
-.option method=gear reltol=1e-4 rshunt=1e12 trtol=0.3
+.option method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1

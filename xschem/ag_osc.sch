@@ -607,56 +607,35 @@ C {lab_pin.sym} 1220 3030 0 0 {name=l457 lab=bc6}
 C {lab_pin.sym} 1220 2970 0 0 {name=l458 lab=C}
 C {lab_pin.sym} 1180 3000 0 0 {name=l459 lab=T6}
 C {lab_pin.sym} 1220 3000 0 0 {name=l460 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 3000 0 0 {name=MPB1 l=1.0u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 3000 0 0 {name=MPB1 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 3030 0 0 {name=l461 lab=CB}
 C {lab_pin.sym} 1420 2970 0 0 {name=l462 lab=VDD}
 C {lab_pin.sym} 1380 3000 0 0 {name=l463 lab=CS}
 C {lab_pin.sym} 1420 3000 0 0 {name=l464 lab=VDD}
-T {weak and long, so the slow CS edge draws little crowbar current} 1440 2950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3200 0 0 {name=MNB1 l=2.0u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak and long, so the slow CS edge draws little crowbar current, yet strong enough for a CB edge of a few ns} 1440 2950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3200 0 0 {name=MNB1 l=1.0u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3170 0 0 {name=l465 lab=CB}
 C {lab_pin.sym} 20 3230 0 0 {name=l466 lab=VSS}
 C {lab_pin.sym} -20 3200 0 0 {name=l467 lab=CS}
 C {lab_pin.sym} 20 3200 0 0 {name=l468 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 3200 0 0 {name=MPG0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 3230 0 0 {name=l469 lab=g_p0}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 3200 0 0 {name=MPO0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 3230 0 0 {name=l469 lab=o_p0}
 C {lab_pin.sym} 220 3170 0 0 {name=l470 lab=VDD}
 C {lab_pin.sym} 180 3200 0 0 {name=l471 lab=CB}
 C {lab_pin.sym} 220 3200 0 0 {name=l472 lab=VDD}
-T {PD gate right after the weak stage, so every node after it is set by PD} 240 3150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 3200 0 0 {name=MPG1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 3230 0 0 {name=l473 lab=CD}
-C {lab_pin.sym} 420 3170 0 0 {name=l474 lab=g_p0}
+T {output NOR, the only fast stage, so a CLK edge is one stage flipping} 240 3150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 3200 0 0 {name=MPO1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 3230 0 0 {name=l473 lab=CLK}
+C {lab_pin.sym} 420 3170 0 0 {name=l474 lab=o_p0}
 C {lab_pin.sym} 380 3200 0 0 {name=l475 lab=PD}
 C {lab_pin.sym} 420 3200 0 0 {name=l476 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 3200 0 0 {name=MNG0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 3170 0 0 {name=l477 lab=CD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3200 0 0 {name=MNO0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 3170 0 0 {name=l477 lab=CLK}
 C {lab_pin.sym} 620 3230 0 0 {name=l478 lab=VSS}
 C {lab_pin.sym} 580 3200 0 0 {name=l479 lab=CB}
 C {lab_pin.sym} 620 3200 0 0 {name=l480 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 3200 0 0 {name=MNG1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 3170 0 0 {name=l481 lab=CD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 3200 0 0 {name=MNO1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 3170 0 0 {name=l481 lab=CLK}
 C {lab_pin.sym} 820 3230 0 0 {name=l482 lab=VSS}
 C {lab_pin.sym} 780 3200 0 0 {name=l483 lab=PD}
 C {lab_pin.sym} 820 3200 0 0 {name=l484 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 3200 0 0 {name=MPB2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 3230 0 0 {name=l485 lab=CE}
-C {lab_pin.sym} 1020 3170 0 0 {name=l486 lab=VDD}
-C {lab_pin.sym} 980 3200 0 0 {name=l487 lab=CD}
-C {lab_pin.sym} 1020 3200 0 0 {name=l488 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3200 0 0 {name=MNB2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 3170 0 0 {name=l489 lab=CE}
-C {lab_pin.sym} 1220 3230 0 0 {name=l490 lab=VSS}
-C {lab_pin.sym} 1180 3200 0 0 {name=l491 lab=CD}
-C {lab_pin.sym} 1220 3200 0 0 {name=l492 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 3200 0 0 {name=MPO l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 3230 0 0 {name=l493 lab=CLK}
-C {lab_pin.sym} 1420 3170 0 0 {name=l494 lab=VDD}
-C {lab_pin.sym} 1380 3200 0 0 {name=l495 lab=CE}
-C {lab_pin.sym} 1420 3200 0 0 {name=l496 lab=VDD}
-T {drives CLK and ag_nov with edges of 0.1 to 0.2 ns} 1440 3150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3400 0 0 {name=MNO l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3370 0 0 {name=l497 lab=CLK}
-C {lab_pin.sym} 20 3430 0 0 {name=l498 lab=VSS}
-C {lab_pin.sym} -20 3400 0 0 {name=l499 lab=CE}
-C {lab_pin.sym} 20 3400 0 0 {name=l500 lab=VSS}
