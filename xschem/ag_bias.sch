@@ -63,15 +63,14 @@ C {lab_pin.sym} 220 230 0 0 {name=l35 lab=PG}
 C {lab_pin.sym} 220 170 0 0 {name=l36 lab=VDD}
 C {lab_pin.sym} 180 200 0 0 {name=l37 lab=PDB}
 C {lab_pin.sym} 220 200 0 0 {name=l38 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=MP3 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 230 0 0 {name=l39 lab=NG}
-C {lab_pin.sym} 420 170 0 0 {name=l40 lab=SA}
-T {kick path cut, small so its channel charge barely moves SA} 440 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=MP3 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 230 0 0 {name=l39 lab=SA}
+C {lab_pin.sym} 420 170 0 0 {name=l40 lab=VDD}
 C {lab_pin.sym} 380 200 0 0 {name=l41 lab=PD}
 C {lab_pin.sym} 420 200 0 0 {name=l42 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MP4 l=6u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 230 0 0 {name=l43 lab=SA}
-C {lab_pin.sym} 620 170 0 0 {name=l44 lab=VDD}
+C {lab_pin.sym} 620 230 0 0 {name=l43 lab=NG}
+C {lab_pin.sym} 620 170 0 0 {name=l44 lab=SA}
 C {lab_pin.sym} 580 200 0 0 {name=l45 lab=KICK}
 C {lab_pin.sym} 620 200 0 0 {name=l46 lab=VDD}
 T {start-up kick, off once KICK is high} 640 140 0 0 0.2 0.2 {}
@@ -113,4 +112,4 @@ T {cascode, and switch in power-down} 440 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=C2 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 370 0 0 {name=l73 lab=SA}
 C {lab_pin.sym} 600 430 0 0 {name=l74 lab=VDD}
-T {absorbs the channel charge of MP4 when KICK is reset, so SA stays between the rails} 640 340 0 0 0.2 0.2 {}
+T {takes up the channel charge of MP3 and MP4 at the PD edges, so SA stays near the rails} 640 340 0 0 0.2 0.2 {}
