@@ -16,17 +16,15 @@ outputs run about 1.2 times the core current. R1 was therefore set for 100 nA at
 in the core.
 
 Start-up uses KICK, which C1 (a 4 µm x 4 µm cap_cmim) holds low while VDD ramps. While KICK is
-low, MP4 feeds node SA from VDD and MP3, which is on while PD is low, passes that current into
-NG. Once the core conducts, MP5 copies its current into KICK, which rises to VDD and turns MP4
-off, so the start-up branch carries no current afterwards. SA carries C2 (another 4 µm x 4 µm
-cap_cmim, to VDD). It absorbs the channel charge that MP4 (0.3 µm x 6 µm) draws when it turns
-on and MP3 when it turns off, so SA stays between the rails at both power-down edges (see the
-design failures below).
+low, MP4 injects current into NG through MP3, which is on while PD is low. Once the core
+conducts, MP5 copies its current into KICK, which rises to VDD and turns MP4 off, so the
+start-up branch carries no current afterwards. The node between MP3 and MP4 (SA) carries C2,
+another 4 µm x 4 µm cap_cmim, to VDD. It takes up the channel charge that MP3 and MP4 draw or
+return at the power-down edges, so SA stays near the rails (see the design failures below).
 
 PD (active high) pulls NG low (MN3) and PG to VDD (MP7), opens the MN2 branch (MN9) and the
 outputs (MN10, MN7), opens the kick path (MP3) and resets KICK (MN4) so that the next release
-starts the core again. With KICK low in power-down, MP4 holds SA at VDD, so every node of the
-cell has a defined level. The lv devices leak too much at 85 °C to be trusted as power-down
+starts the core again. The lv devices leak too much at 85 °C to be trusted as power-down
 switches, which is why every cut in the current path is an hv NMOS. The VSC pin has no connection
 inside ag_bias. It is kept so that the interface stays the same for every block.
 
@@ -132,7 +130,7 @@ samples at each corner.
 | comp_ready_us, nominal | 3.4 | 3.7 | 2.8 |
 | comp_ready_us, worst of 50 samples | 3.8 | 4.3 | 3.0 |
 | t_start_us, VDD ramp | 0 | 0 | 0 |
-| t_start_us, PD release | 1.50 | 1.69 | 1.31 |
+| t_start_us, PD release | 1.32 | 1.60 | 0.89 |
 | IB_OSC (nA) | 99.6 | 65.7 | 147.6 |
 | IB_COMP (nA) | 99.9 | 66.0 | 148.0 |
 | bias core from VDD (nA) | 167 | 121 | 253 |
@@ -161,16 +159,15 @@ The nominal rows come from the same command with `--samples 0`. The currents, th
 checks at low VSC and in power-down came from transient runs of the same netlists with extra
 probes, outside signoff.
 
-The startup rows come from the present ag_bias, with
+The startup rows and the nominal hyst rows (vh_err_mv, vl_err_mv, wake_glitches,
+comp_ready_us) come from the present ag_bias, with
 
     signoff sim signoff/alpine_gather.toml startup --corner CORNER --samples 0
+    signoff sim signoff/alpine_gather.toml hyst --corner CORNER --samples 0
 
-at each corner. Every other figure here, including the crossings below, was made before the
-kick path was reordered (see the design failures) and has not been rerun. The change acts only
-while the core starts, so the comparator's rows are not expected to move, but comp_ready_us and
-the power-down leakage may shift slightly. In the new order MP3 alone blocks the full VDD in
-power-down, where before it shared it with MP4. A lone MP3 at Vgs = 0 and 1.3 V leaks 0.08 nA
-at ff_hot (an operating point outside signoff).
+at each corner. The mismatch rows, the currents and the crossings below were made before C2
+was added and have not been rerun. C2 acts only on SA, which carries no current once KICK is
+high, so they are not expected to move.
 
 The crossings below were run once without mismatch, outside signoff, with the kit's corner
 libraries and the hyst deck. None of them shows a DUMP edge during the wake.
@@ -199,17 +196,18 @@ cut by hv NMOS devices, which leave 0.5 nA.
 A weaker MP4 and a smaller C1 keep the peak near 2.8 times the final value, and the currents
 settle in 1.3 µs.
 
-**SA left the rails at the power-down edges.** In the first cut the kick path was MP3 (gated
-by PD) from VDD into SA and then MP4 (gated by KICK) into NG. SA floated at about 0.2 V in
-power-down and had only a few fF to ground. When PD fell, MP3 (0.5 µm x 2 µm) turned on and
-the share of its channel charge taken from its drain pulled SA to −1.6 V at tt for about 1 ns.
-That is a reverse bias of 2.8 V on SA's p+ junctions and about 2 V across the gates of MP3 and
-MP4, which were drawn for 1.2 V. Swapping the two devices alone made it worse, since MP4's much
-larger channel then pulled SA to −8 V at ff_hot when PD rose and KICK was reset. MP4 now sits
-next to VDD, MP3 next to NG at 0.3 µm x 1 µm, and C2 holds SA. SA stays between 0 and VDD
-through the startup bench at every corner (the lowest value, −0.05 V, comes at ff_hot as PD
-rises). The start-up after a release is 0.1 to 0.4 µs slower than in the first cut, which we
-have not traced further.
+**SA left the rails at the power-down edges.** SA, between MP3 and MP4, floats at about 0.2 V
+in power-down and had only a few fF of junction. When PD fell, MP3 (0.5 µm x 2 µm) turned on,
+and the share of its channel charge taken from its drain pulled SA to −1.6 V at tt for about
+1 ns. That is a reverse bias of 2.8 V on SA's p+ junctions and about 2 V across the gates of
+MP3 and MP4, which are drawn for 1.2 V. C2 now takes up that charge. Over the startup bench
+SA stays between 0 V and 0.13 V above VDD at every corner (the top comes as PD rises, and a
+p+ junction 0.13 V forward conducts nothing of note). We also tried MP4 next to VDD and MP3
+next to NG, which holds SA at VDD in power-down. With a capacitor on SA that also kept SA
+in the rails, but the kick then came from the full VDD. IB_COMP overshot, NB in ag_comp
+settled 0.8 µs later at tt (comp_ready_us 4.24 instead of 3.42), and a longer MP4 won back
+only 0.2 µs of it, so the original order was kept. Without the capacitor that order pulled SA
+to −8 V at ff_hot when PD rose, because MP4's large channel then formed from SA.
 
 **Slow first stage.** The plain two-stage comparator tripped 19 mV late at VH and 31 mV late at VL
 at tt, because A rested near a rail and had to travel about 1 V on gm·ΔV. The clamps on A and the
