@@ -36,7 +36,8 @@ Xl4 vdd vls 0 ph22 l4 l4b ag_ls
 .tran 2n 60u 0 5n
 .control
 set num_threads=1
-option method=gear reltol=1e-4 rshunt=1e12
+* trtol 0.3 carries the run through the CLK edge, which has no breakpoint
+option method=gear reltol=1e-4 rshunt=1e12 trtol=0.3
 save v(vdd) v(vsc) v(vh) v(vl) v(ck) v(dump) i(vdd) i(vsc) i(vvh) i(vvl)
 run
 meas tran idd avg i(vdd) from=20u to=60u

@@ -46,14 +46,17 @@ centre the spread of all three corners in the 1.34 to 1.45 window.
 
 A fourth starved stage, the same as the ring stages, buffers node C into CS. It keeps the
 three ring nodes equally loaded and limits the crowbar current on the slow ring edge to the
-starved current. CS still moves at only about 30 mV/ns, so the next stage is a weak, long
-inverter (CB). The NOR with PD follows it (CD), and two minimum inverters make CLK. Each
-stage sees an input edge fast enough for its own strength, so the crowbar charge stays
-small, and CLK has edges of 0.1 to 0.25 ns.
+starved current. CS moves at only about 40 mV/ns at code 7, and more slowly at the low
+codes, where C itself is slow. The next stage is therefore a weak inverter (0.15 um wide,
+0.5 um long PMOS and 1 um long NMOS) into CB, and the NOR with PD drives CLK. The weak stage
+draws 1 to 2 uA while CS crosses its threshold, and its CB edge of about 5 ns lets the NOR
+flip in about 1 ns at code 7 and 3 ns at code 0. The NOR is the only fast stage, so a CLK
+edge is a single stage flipping, which the simulator follows even at the coarse steps of the
+low codes (see the design failures below).
 
 In power-down every ring node is held: MPHOLD holds C high, MNHOLDA holds A low and MPHOLDB
 holds B high, which is the state the ring would have with C one step out of turn. MNHOLDCS
-holds CS low, the NOR holds CD low and CLK low, and MPHOLDIB and MNHOLDNB keep the starvers
+holds CS low, so CB is high and the NOR holds CLK low, and MPHOLDIB and MNHOLDNB keep the starvers
 off while ag_bias is off. The operating point in power-down therefore has one solution. On
 release, C is the only node out of step with its input, so it moves first and the first CLK
 rise comes one stage delay after the bias current is back.
@@ -103,26 +106,23 @@ run outside signoff.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| f0_khz (code 0) | 129.6 | 85.9 | 185.4 |
-| f7_khz (code 7) | 1308 | 895 | 1803 |
-| ratio_min | 1.379 | 1.381 | 1.377 |
-| ratio_max | 1.406 | 1.412 | 1.400 |
-| p_osc_uw (code 7) | 0.54 | 0.26 | 1.19 |
-| PD release to first CLK rise, code 0 (us) | 0.21 | 0.28 | 0.18 |
-| CLK edge, 10-90 %, rise and fall (ns) | 0.11 to 0.15 | 0.17 to 0.24 | 0.08 to 0.11 |
+| f0_khz (code 0) | 129.5 | 85.9 | 185.3 |
+| f7_khz (code 7) | 1305 | 893 | 1799 |
+| ratio_min | 1.379 | 1.380 | 1.376 |
+| ratio_max | 1.406 | 1.411 | 1.400 |
+| p_osc_uw (code 7) | 0.55 | 0.25 | 1.33 |
+| PD release to first CLK rise, code 0 (us) | 0.55 | 0.56 | 0.62 |
+| CLK edge, 10-90 %, worst of rise and fall, code 7 (ns) | 0.91 | 1.62 | 1.02 |
+| the same, code 0 (ns) | 3.0 | 4.2 | 2.2 |
 | idle plate, lowest level at code 7 (mV) | +20 | +22 | +19 |
 
-In power-down CLK stays below 10 uV (pd_clk_max_v). The operating point of every code is
+In power-down CLK stays below 2 uV (pd_clk_max_v). The operating point of every code is
 found directly, without gmin or source stepping, at tt and ss_cold, and at ff_hot for
 every code but one, which goes through dynamic gmin stepping to a true DC solution. The
 transient fallback is never used.
 
-The ff_hot run printed every figure above, but its code-2 transient stopped with 'timestep
-too small' at 23 us, after its three measured periods, so signoff counts the run as failed
-and the ff_hot rows stand unmet for now (see the design failures).
-
 The control power, with ag_bias, ag_comp, ag_osc at code 7 and ag_nov on all supplies,
-is 1.73 uW at tt (p_ctrl_uw, of which 1.03 uW from VDD and 0.70 uW from VSC), from
+is 1.74 uW at tt (p_ctrl_uw, of which 1.04 uW from VDD and 0.70 uW from VSC), from
 
     signoff sim signoff/alpine_gather.toml ctrl --corner tt --samples 0
 
@@ -190,32 +190,35 @@ tied to its own node by a PMOS on the same Ti, so it follows the node. Parking t
 rail instead would have left the idle capacitor loading the node. The ties' channels cut f7
 from 1.31 MHz to 1.18 MHz and every ratio to about 1.365, so CF and the bank were refitted.
 
-**Slow CLK edges.** The weak inverter on CS drove the output NOR directly. CB moved over
-about 10 ns, CLK's edges took about 1.1 ns, and the oscillator's supply current peaked at
-4 to 13 uA while CB crossed the NOR's threshold. The whole-core stops recorded so far fall in that window, while CS falls
-through about 0.5 V and CB leaves 0 V. The NOR now follows the weak stage and two minimum
-inverters drive CLK, which gives 0.1 to 0.25 ns edges at the same code-7 power (0.54 uW at
-tt).
-
-**A longer output chain broke the operating point.** The first sharper output put three
-inverters between the weak stage and the NOR. From an all-zero start Newton could not settle
-that chain, and at ss_cold four codes went through gmin and source stepping into a
-transient operating point that failed with 'timestep too small'.
-With the PD gate right after the weak stage, every later node is one stage from PD.
+**Slow CLK edges.** The first cut had a weak inverter of 0.15 um x 1 um (PMOS) and
+0.15 um x 2 um (NMOS) on CS. Its gate loaded CS, CB moved over about 10 ns, CLK's edges took
+about 1.1 ns, and the whole-core stops recorded so far fall in that window, while CS falls
+through about 0.5 V and CB leaves 0 V. We first put two inverters between the weak stage
+and the NOR, then the NOR right after the weak stage and two minimum inverters after it.
+Both gave CLK edges of 0.1 to 0.25 ns at the same code-7 power, but both stopped runs. The
+first could not be settled by Newton from an all-zero start, so at ss_cold four
+codes went through gmin and source stepping into a transient operating point that failed. The
+second stopped the osc bench with 'timestep too small' at tt (code 7, 2.56 us) and, with
+trtol 0.3, at ff_hot (code 2, 23 us). Each stop came just as CB crossed the NOR's threshold,
+when one step of period/400 (1.9 ns at code 7, 10 ns at code 2) had to carry three stages
+and ag_nov through their edges. trtol 0.1 did not finish code 0 in 14 minutes. The same
+ff_hot case runs through with a single fast stage, with or without trtol 0.3, so the output
+is again the weak stage and the NOR. The weak stage is now 0.5 um (PMOS) and 1 um (NMOS)
+long, which halves its gate on CS and doubles its current. CLK's edges are 0.9 ns at
+tt at code 7 (1.1 ns before) and 3.0 ns at code 0 (3.6 ns before), and the code-7 power
+grows by 0.01 uW. The whole-core stops have to be cured where the
+shifters take their input (see the convergence note), since a sharper CLK only adds another
+edge that the simulator must resolve without a breakpoint. The ctrl bench, which also
+drives the four shifters, still stopped at 4.7 us with this output, on the same kind of CLK
+edge, where the first cut ran through. It now runs with trtol 0.3, a tighter accuracy
+setting.
 
 **The operating point needed the transient fallback.** In power-down A, B, CS and the
 starver gates had no defined level, and at ss_cold the osc bench reached its operating point
 only through the transient fallback. All of them are now held while PD is high, and the bench
-gives ag_nov the same PD as ag_core does. ag_nov's delay chain still does not converge from an
-all-zero start, so the bench seeds the held ring nodes and ag_nov's latch with nodesets.
-
-**The fast CLK edge stopped the run.** With the sharper output, code 7 at tt stopped with
-'timestep too small' at 2.56 us, just as CS fell through 0.47 V and the NOR began to switch.
-At a step of period/400 (1.9 ns) one step spans the edge of three stages and ag_nov. With
-trtol at 0.3 (a tighter accuracy setting) that run and 14 copies of code 7 at tt and ff_hot
-with other step limits (half of them with itl4 = 50) went through, and the osc and ctrl
-benches now use it. The osc bench then ran clean at tt and ss_cold, but at ff_hot code 2
-stopped at 23 us. trtol 0.1 did not finish code 0 in 14 minutes, so it is no remedy for CI.
+gives ag_nov the same PD as ag_core does. ag_nov's delay chain does not converge from an
+all-zero start even on its own, so the bench seeds the held ring nodes and ag_nov's latch with
+nodesets.
 
 ## Open points
 
@@ -225,10 +228,12 @@ stopped at 23 us. trtol 0.1 did not finish code 0 in 14 minutes, so it is no rem
 - The steps were fitted against the ag_bias netlist of this work. If ag_bias changes (in
   particular its output stage), the oscillator bench must be rerun, because the top ratios
   depend on the source that feeds IB.
-- The osc bench at ff_hot stops at code 2 (23 us), after every figure is printed, so its two
-  ratio rows are unmet there until a run goes through.
-- The sharper CLK edge makes a run more likely to stop where no breakpoint falls on the edge.
-  The deadtime, nov, wake, pd, eff and main decks, which all run ag_osc, have not been rerun
-  with it, and may need the same trtol.
+- In power-down at ff_hot the oscillator draws 27 to 29 nA from VDD (14 to 22 nA before),
+  from the operating point of the osc bench outside signoff. An off tie of a selected capacitor
+  on a node held high leaks about 0.7 nA there (a lone device at Vgs = 0 and 1.3 V), and
+  there are up to 14 of them. A tie of 0.25 um length leaks half as much but loads the node
+  more, so the bank would have to be refitted.
+- The deadtime, nov, wake, pd, eff and main decks, which all run ag_osc, have not been rerun
+  with this version.
 - p_ls_drv_uw is dominated by the gate loads. The shifters and drivers add about 1.3 uW
   at the tt top code, or roughly 0.5 uW at 520 kHz.
