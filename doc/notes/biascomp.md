@@ -124,11 +124,11 @@ samples at each corner.
 |---|---|---|---|
 | vh_err_mv, nominal | 7.0 | 8.3 | 6.3 |
 | vl_err_mv, nominal | 12.2 | 13.9 | 11.0 |
-| vh_err_mv, worst of 50 samples | 16.7 | 18.0 | 15.8 |
-| vl_err_mv, worst of 50 samples | 17.9 | 19.7 | 16.6 |
+| vh_err_mv, worst of 50 samples | 15.8 | 17.1 | 15.0 |
+| vl_err_mv, worst of 50 samples | 25.5 | 27.4 | 24.2 |
 | wake_glitches, all 50 samples | 0 | 0 | 0 |
 | comp_ready_us, nominal | 3.4 | 3.7 | 2.8 |
-| comp_ready_us, worst of 50 samples | 3.8 | 4.3 | 3.0 |
+| comp_ready_us, worst of 50 samples | 4.0 | 4.7 | 3.1 |
 | t_start_us, VDD ramp | 0 | 0 | 0 |
 | t_start_us, PD release | 1.32 | 1.60 | 0.89 |
 | IB_OSC (nA) | 99.6 | 65.7 | 147.6 |
@@ -159,15 +159,19 @@ The nominal rows come from the same command with `--samples 0`. The currents, th
 checks at low VSC and in power-down came from transient runs of the same netlists with extra
 probes, outside signoff.
 
-The startup rows and the nominal hyst rows (vh_err_mv, vl_err_mv, wake_glitches,
-comp_ready_us) come from the present ag_bias, with
+The startup rows and every hyst row come from the present ag_bias, with
 
     signoff sim signoff/alpine_gather.toml startup --corner CORNER --samples 0
     signoff sim signoff/alpine_gather.toml hyst --corner CORNER --samples 0
+    signoff sim signoff/alpine_gather.toml hyst --corner CORNER
 
-at each corner. The mismatch rows, the currents and the crossings below were made before C2
-was added and have not been rerun. C2 acts only on SA, which carries no current once KICK is
-high, so they are not expected to move.
+at each corner. The nominal rows did not move when C2 was added, but the worst of 50 samples
+did, because C2 draws its own mismatch value and every later device in the deck then gets a
+different draw. A run with the same capacitor between VDD and VDD, where it does nothing,
+gives exactly the same 50 samples at tt (vl_err_mv 25.5 at sample 42), so the change is a
+different set of samples, not a different circuit. It shows that vl_err_mv has less margin
+than one set suggested: 2.6 mV below the limit at ss_cold. The currents and the crossings
+below were made before C2 was added and have not been rerun.
 
 The crossings below were run once without mismatch, outside signoff, with the kit's corner
 libraries and the hyst deck. None of them shows a DUMP edge during the wake.
