@@ -109,3 +109,7 @@ C {lab_pin.sym} 420 430 0 0 {name=l70 lab=CN}
 C {lab_pin.sym} 380 400 0 0 {name=l71 lab=PDB}
 C {lab_pin.sym} 420 400 0 0 {name=l72 lab=VSS}
 T {cascode, and switch in power-down} 440 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=C2 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 370 0 0 {name=l73 lab=SA}
+C {lab_pin.sym} 600 430 0 0 {name=l74 lab=VDD}
+T {takes up the channel charge of MP3 and MP4 at the PD edges, so SA stays near the rails} 640 340 0 0 0.2 0.2 {}

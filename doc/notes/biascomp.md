@@ -16,8 +16,11 @@ outputs run about 1.2 times the core current. R1 was therefore set for 100 nA at
 in the core.
 
 Start-up uses KICK, which C1 (a 4 µm x 4 µm cap_cmim) holds low while VDD ramps. While KICK is
-low, MP4 injects current into NG. Once the core conducts, MP5 copies its current into KICK, which
-rises to VDD and turns MP4 off, so the start-up branch carries no current afterwards.
+low, MP4 injects current into NG through MP3, which is on while PD is low. Once the core
+conducts, MP5 copies its current into KICK, which rises to VDD and turns MP4 off, so the
+start-up branch carries no current afterwards. The node between MP3 and MP4 (SA) carries C2,
+another 4 µm x 4 µm cap_cmim, to VDD. It takes up the channel charge that MP3 and MP4 draw or
+return at the power-down edges, so SA stays near the rails (see the design failures below).
 
 PD (active high) pulls NG low (MN3) and PG to VDD (MP7), opens the MN2 branch (MN9) and the
 outputs (MN10, MN7), opens the kick path (MP3) and resets KICK (MN4) so that the next release
@@ -121,13 +124,13 @@ samples at each corner.
 |---|---|---|---|
 | vh_err_mv, nominal | 7.0 | 8.3 | 6.3 |
 | vl_err_mv, nominal | 12.2 | 13.9 | 11.0 |
-| vh_err_mv, worst of 50 samples | 16.7 | 18.0 | 15.8 |
-| vl_err_mv, worst of 50 samples | 17.9 | 19.7 | 16.6 |
+| vh_err_mv, worst of 50 samples | 15.8 | 17.1 | 15.0 |
+| vl_err_mv, worst of 50 samples | 25.5 | 27.4 | 24.2 |
 | wake_glitches, all 50 samples | 0 | 0 | 0 |
 | comp_ready_us, nominal | 3.4 | 3.7 | 2.8 |
-| comp_ready_us, worst of 50 samples | 3.8 | 4.3 | 3.0 |
+| comp_ready_us, worst of 50 samples | 4.0 | 4.7 | 3.1 |
 | t_start_us, VDD ramp | 0 | 0 | 0 |
-| t_start_us, PD release | 1.32 | 1.60 | 0.90 |
+| t_start_us, PD release | 1.32 | 1.60 | 0.89 |
 | IB_OSC (nA) | 99.6 | 65.7 | 147.6 |
 | IB_COMP (nA) | 99.9 | 66.0 | 148.0 |
 | bias core from VDD (nA) | 167 | 121 | 253 |
@@ -156,6 +159,20 @@ The nominal rows come from the same command with `--samples 0`. The currents, th
 checks at low VSC and in power-down came from transient runs of the same netlists with extra
 probes, outside signoff.
 
+The startup rows and every hyst row come from the present ag_bias, with
+
+    signoff sim signoff/alpine_gather.toml startup --corner CORNER --samples 0
+    signoff sim signoff/alpine_gather.toml hyst --corner CORNER --samples 0
+    signoff sim signoff/alpine_gather.toml hyst --corner CORNER
+
+at each corner. The nominal rows did not move when C2 was added, but the worst of 50 samples
+did, because C2 draws its own mismatch value and every later device in the deck then gets a
+different draw. A run with the same capacitor between VDD and VDD, where it does nothing,
+gives exactly the same 50 samples at tt (vl_err_mv 25.5 at sample 42), so the change is a
+different set of samples, not a different circuit. It shows that vl_err_mv has less margin
+than one set suggested: 2.6 mV below the limit at ss_cold. The currents and the crossings
+below were made before C2 was added and have not been rerun.
+
 The crossings below were run once without mismatch, outside signoff, with the kit's corner
 libraries and the hyst deck. None of them shows a DUMP edge during the wake.
 
@@ -182,6 +199,19 @@ cut by hv NMOS devices, which leave 0.5 nA.
 **Start-up overshoot.** On PD release the kick device pushed the outputs to 2 µA for about 1 µs.
 A weaker MP4 and a smaller C1 keep the peak near 2.8 times the final value, and the currents
 settle in 1.3 µs.
+
+**SA left the rails at the power-down edges.** SA, between MP3 and MP4, floats at about 0.2 V
+in power-down and had only a few fF of junction. When PD fell, MP3 (0.5 µm x 2 µm) turned on,
+and the share of its channel charge taken from its drain pulled SA to −1.6 V at tt for about
+1 ns. That is a reverse bias of 2.8 V on SA's p+ junctions and about 2 V across the gates of
+MP3 and MP4, which are drawn for 1.2 V. C2 now takes up that charge. Over the startup bench
+SA stays between 0 V and 0.13 V above VDD at every corner (the top comes as PD rises, and a
+p+ junction 0.13 V forward conducts nothing of note). We also tried MP4 next to VDD and MP3
+next to NG, which holds SA at VDD in power-down. With a capacitor on SA that also kept SA
+in the rails, but the kick then came from the full VDD. IB_COMP overshot, NB in ag_comp
+settled 0.8 µs later at tt (comp_ready_us 4.24 instead of 3.42), and a longer MP4 won back
+only 0.2 µs of it, so the original order was kept. Without the capacitor that order pulled SA
+to −8 V at ff_hot when PD rose, because MP4's large channel then formed from SA.
 
 **Slow first stage.** The plain two-stage comparator tripped 19 mV late at VH and 31 mV late at VL
 at tt, because A rested near a rail and had to travel about 1 V on gm·ΔV. The clamps on A and the
