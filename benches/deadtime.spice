@@ -35,10 +35,8 @@ Xc2 pv vsc vsc vdd 0 b1 b2 b23 b22 cen cen cen cen cen cen cen ag_conv
 .tran 1n 12u 0 5n
 .control
 set num_threads=1
-* tight truncation-error control, as in every whole-core deck (doc/notes/convergence.md).
-* The 1e10 ohm shunt lets the operating point of the two ag_nov converge at ss_cold, where
-* gmin and source stepping both fail with 1e12; with every supply ideal it moves no edge.
-option method=gear reltol=1e-4 rshunt=1e10 trtol=0.3
+* tight truncation-error control, as in every whole-core deck (doc/notes/convergence.md)
+option method=gear reltol=1e-4 rshunt=1e12 trtol=0.3
 run
 write deadtime.raw v(xc3.g1) v(xc3.g1b) v(xc3.g2) v(xc3.g2b) v(xc3.g3b) v(xc2.g1) v(xc2.g1b) v(xc2.g2) v(xc2.g2b) v(xc2.g4) v(xc2.g4b) v(vsc)
 .endc

@@ -32,12 +32,12 @@ X1 vddo 0 ib pd f0 f1 f2 clk ag_osc
 X2 vdd 0 clk 0 pd ph1 ph2 ph2_3x ph2_2x ag_nov
 
 * PD is high at t = 0, so the operating point is the held state. Newton does
-* not always reach it from zero, so the held ring nodes and ag_nov's latch are
-* given as nodesets.
+* not always reach it from zero, so the held ring nodes are given as nodesets.
 .nodeset v(x1.a)=0 v(x1.b)={vdd} v(x1.c)={vdd}
-.nodeset v(x2.ckb)={vdd} v(x2.n1)=0 v(x2.n2)={vdd} v(x2.dl1)={vdd} v(x2.dl2)=0 v(x2.fb1)=0 v(x2.fb2)={vdd}
 
-.option method=gear reltol=1e-4 rshunt=1e12
+* tight truncation-error control: CLK drives the ag_nov latch with no breakpoint at its
+* edges (doc/notes/convergence.md)
+.option method=gear reltol=1e-4 rshunt=1e12 trtol=0.3
 
 .control
 set num_threads=1

@@ -35,7 +35,7 @@ C {lab_pin.sym} 580 0 0 0 {name=l15 lab=RSEL}
 C {lab_pin.sym} 620 0 0 0 {name=l16 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MPN10 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 30 0 0 {name=l17 lab=n1_p0}
-C {lab_pin.sym} 820 -30 0 0 {name=l18 lab=VDD}
+C {lab_pin.sym} 820 -30 0 0 {name=l18 lab=n1_pq}
 C {lab_pin.sym} 780 0 0 0 {name=l19 lab=CKB}
 C {lab_pin.sym} 820 0 0 0 {name=l20 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MPN11 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -55,7 +55,7 @@ C {lab_pin.sym} 1380 0 0 0 {name=l31 lab=FB2}
 C {lab_pin.sym} 1420 0 0 0 {name=l32 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPN20 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l33 lab=n2_p0}
-C {lab_pin.sym} 20 170 0 0 {name=l34 lab=VDD}
+C {lab_pin.sym} 20 170 0 0 {name=l34 lab=n2_pq}
 C {lab_pin.sym} -20 200 0 0 {name=l35 lab=CLK}
 C {lab_pin.sym} 20 200 0 0 {name=l36 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MPN21 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -263,3 +263,25 @@ C {lab_pin.sym} 220 1170 0 0 {name=l193 lab=PH2_2X}
 C {lab_pin.sym} 220 1230 0 0 {name=l194 lab=VSS}
 C {lab_pin.sym} 180 1200 0 0 {name=l195 lab=RSELB}
 C {lab_pin.sym} 220 1200 0 0 {name=l196 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MPN1P l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 0 {name=l901 lab=VDD}
+C {lab_pin.sym} 20 1430 0 0 {name=l902 lab=n1_pq}
+C {lab_pin.sym} -20 1400 0 0 {name=l903 lab=PD}
+C {lab_pin.sym} 20 1400 0 0 {name=l904 lab=VDD}
+T {PD is a third input of both latch NORs, so power-down leaves one defined state} 40 1320 0 0 0.2 0.2 {}
+T {twice the stack width, so the third series device costs little rise time} 40 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1400 0 0 {name=MNN1P l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1370 0 0 {name=l905 lab=N1}
+C {lab_pin.sym} 220 1430 0 0 {name=l906 lab=VSS}
+C {lab_pin.sym} 180 1400 0 0 {name=l907 lab=PD}
+C {lab_pin.sym} 220 1400 0 0 {name=l908 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1400 0 0 {name=MPN2P l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1370 0 0 {name=l909 lab=VDD}
+C {lab_pin.sym} 420 1430 0 0 {name=l910 lab=n2_pq}
+C {lab_pin.sym} 380 1400 0 0 {name=l911 lab=PD}
+C {lab_pin.sym} 420 1400 0 0 {name=l912 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1400 0 0 {name=MNN2P l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1370 0 0 {name=l913 lab=N2}
+C {lab_pin.sym} 620 1430 0 0 {name=l914 lab=VSS}
+C {lab_pin.sym} 580 1400 0 0 {name=l915 lab=PD}
+C {lab_pin.sym} 620 1400 0 0 {name=l916 lab=VSS}
