@@ -70,6 +70,12 @@ inverter. This delay sets most of the dead time. The output stage is one NOR3 pe
 with PD on every gate and RSEL or its complement on the gated PH2 outputs. PH1 and PH2 use
 the same NOR3 with a grounded third input, so all four outputs see the same delay.
 
+PD is also a third input of both latch NORs, so in power-down N1 and N2 are low and every
+node of the cell has one defined state. Without it the latch had no input of its own while
+CLK was held, and ngspice found its operating point only by stepping. At ss_cold the
+deadtime deck's operating point failed outright. The PD pull-up in each NOR is twice the
+width of the other two, so the third series device adds little to the rising edge.
+
 | output | high when |
 |---|---|
 | PH1 | phase 1, PD low |
@@ -218,9 +224,8 @@ setting.
 **The operating point needed the transient fallback.** In power-down A, B, CS and the
 starver gates had no defined level, and at ss_cold the osc bench reached its operating point
 only through the transient fallback. All of them are now held while PD is high, and the bench
-gives ag_nov the same PD as ag_core does. ag_nov's delay chain does not converge from an
-all-zero start even on its own, so the bench seeds the held ring nodes and ag_nov's latch with
-nodesets.
+gives ag_nov the same PD as ag_core does. The bench seeds the held ring nodes with
+nodesets. It also seeded ag_nov's latch until PD became an input of that latch.
 
 ## Open points
 
