@@ -11,17 +11,17 @@ X1 vdd 0 vsc pd ibosc ibcomp ag_bias
 
 * the diode loads that ag_osc and ag_comp present
 XLOSC ibosc ibosc vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
-XLCOMP ibcomp ibcomp vsc vsc sg13_hv_pmos w=1u l=4u ng=1 m=4
+XLCOMP ibcomp ibcomp vdd vdd sg13_lv_pmos w=4u l=2u ng=8 m=1
 
 .option method=gear reltol=1e-4
 .tran 20n 240u
 
 .control
 set num_threads=1
-save vdd pd @n.xlosc.nsg13_lv_pmos[ids] @n.xlcomp.nsg13_hv_pmos[ids]
+save vdd pd @n.xlosc.nsg13_lv_pmos[ids] @n.xlcomp.nsg13_lv_pmos[ids]
 run
 let iosc = abs(@n.xlosc.nsg13_lv_pmos[ids])
-let icomp = abs(@n.xlcomp.nsg13_hv_pmos[ids])
+let icomp = abs(@n.xlcomp.nsg13_lv_pmos[ids])
 
 * final values, just before power-down and at the end
 let before_pd = (time gt 148u) * (time lt 149u)

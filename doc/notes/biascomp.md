@@ -34,63 +34,75 @@ inside ag_bias. It is kept so that the interface stays the same for every block.
 | VSC | supply | not used inside the cell |
 | PD | in | power-down, active high, 1.2 V domain |
 | IB_OSC | out | 100 nA sink for the diode-connected lv PMOS in ag_osc |
-| IB_COMP | out | 100 nA sink for the diode-connected hv PMOS in ag_comp, drain at VSC level |
+| IB_COMP | out | 100 nA sink for the diode-connected lv PMOS in ag_comp, on VDD |
 
 ## ag_comp
 
 The comparator runs from VSC and compares VSC with REF, which is VH while DUMP is low and VL while
 DUMP is high. MSH and MSL are the reference switches. Their shared well sits on VH, the highest
-reference, so no junction is forward biased and VH and VL only supply leakage (below 3 pA). Two
-matched source followers shift VSC (MF1) and REF (MF2) down by about 0.9 V to FS and FR, so the
-NMOS pair has room for its PMOS load above it.
+reference, so no junction is forward biased and VH and VL only supply leakage. MSL takes its gate
+from O2, one stage ahead of COMP, so REF moves to VL before COMP has finished rising. Two matched
+source followers shift VSC (MF1) and REF (MF2) down by about 0.9 V to FS and FR, so the NMOS pair
+has room for its PMOS load above it.
 
 The first stage is an NMOS pair (M1, M2) with a PMOS mirror load (M3, M4), output A. The second
-stage is M5 against the sink M6, and a NOR with PDH gives COMP, followed by COMPB. The IB diode
-(MB1) sets a 25 nA unit through MB2 and MB3, and every sink is a multiple of it.
+stage is M5 against the sink M6, output O2. COMP is made by a pull-down on O2 (MCD) against a fixed
+18 nA pull-up (MCU, a mirror of MD1 four times wide, under the cascode MCC). The IB diode MB1 is
+an lv PMOS on VDD, and MB2 copies a quarter of IB (25 nA) into the NB diode MB3. Every sink on VSC
+is a multiple of MB3, so the comparator's current from VSC is set by NB alone.
+
+| branch on VSC | current at tt, DUMP low |
+|---|---|
+| followers MF3, MF4 | 2 × 15 nA |
+| tail MT | 41 nA |
+| second stage M6 | 32 nA |
+| COMP pull-up MCU | 18 nA |
+| clamp bias MD3 | 8 nA |
+
+None of these branches can carry more than its sink, whatever the input does. That is the point of
+this circuit. The earlier cut's current from VSC rose from 0.28 µA to 2.4 µA in the last 3 mV
+below VH (see the design failures below). With COMP pulled up by a current source, the
+stage takes 18 nA whether O2 is high, low or half-way.
 
 Most of the threshold error comes from the time that A needs to travel from where it rests to the
 level where M5 trips, because the only current available near the threshold is gm·ΔV of the
 pair. Two clamps keep A close to that level:
-- MC1 is a weak copy of the load (one thirteenth of M4's W/L), so it holds A about 0.1 V below its
-  trip level while VSC is below the reference and stays almost off at balance.
-- MC2 limits A from above. Its gate comes from two PMOS diodes (MD1, MD2) below VSC, so the clamp
-  level follows the PMOS load over the corners.
+- MC1 is a weak copy of the load (a quarter of M4's W/L), so it holds A about 80 mV below its trip
+  level while VSC is below the reference and stays almost off at balance.
+- MC2 limits A from above and returns its current into the tail. Its gate comes from two PMOS
+  diodes (MD1, MD2) below VSC, so the clamp level follows the PMOS load over the corners.
 
-The falling crossing at VL comes at 50 mV/µs, five times the rising slope, so we raise the bias
-while DUMP is high. MT2 adds 350 nA of tail current and MF5 and MF7 add 75 nA to each follower,
-all switched by COMP. A dump lasts about 4 µs, so the extra charge costs little on average
-(about 0.05 µA at 20 µW out, T_R near 50 µs).
+The falling crossing at VL comes at up to 50 mV/µs, five times faster than the rising one, so the
+bias is raised while DUMP is high. MT2 adds 280 nA of tail current and MF5 and MF7 add 77 nA to
+each follower, all switched by DUMP in the 1.2 V domain (MT3, MF6, MF8). A dump lasts a few µs,
+so the extra charge costs little on average.
 
 COMP drives an hv inverter on VDD (M13, M14), which shifts it down without static current, and an
-lv NOR with PD gives DUMP. The NOR that makes COMP has a third input, R, which holds COMP low while
-the comparator wakes (see below). PD is shifted up by a cross-coupled pair (M21 to M24) to PDH and PDHB.
-PDH forces COMP low, which selects VH and turns DUMP off, and PD also gates DUMP directly in the
-1.2 V domain. In power-down M25 parks IB at VSC and M26 parks NB at VSS. Without them, leakage
-through the off ag_bias output left NB at 0.47 V and the comparator drew about 9 nA.
+lv NOR with PD gives DUMP. PD is shifted up by a cross-coupled pair (M21 to M24) to PDH and PDHB.
+PDH pulls COMP low (MCP), which selects VH and turns DUMP off, and PD also gates DUMP directly in
+the 1.2 V domain. CPH and CPB (3 µm x 3 µm cap_cmim each) take up the gate charge that the pair
+couples onto PDH and PDHB at the PD edges, so both stay above −0.11 V. In power-down M25 parks IB
+at VDD and M26 parks NB at VSS, and MT4, MF9 and MF10 hold the switched sources high.
 
-NB carries the gates of every sink, about 1000 µm² of hv gate, and MB2 charges it with only 25 nA,
-so on its own it needs some 27 µs to come up after PD is released. Two small circuits take care of
-the wake:
-- MK1 (about 12 nA from IB) and MK2 (a short copy of MB3 with four times its W/L) compare NB with
-  its working level. While NB is low, K rises and the follower MK3 charges NB from VSC. Once MK2
-  sinks more than MK1, K drops to a few mV and MK3 turns off. MK4 holds K low in power-down,
-  so nothing flows from VSC into the parked NB.
-- R is pulled to VSC through MR1 while PD is high and forces COMP low through M27 and M28. After the
-  release MR2, a sink on NB, discharges R and CR (a 4 µm x 4 µm cap_cmim) in 2 to 3 µs, by which
-  time the followers, the tail and O2 have settled. The hold is timed by NB, so it is longer where
-  the bias is weaker.
-
-For example, at tt with VSC held at 2.5 V, NB is within 5% of its final value about 0.8 µs after
-the release and R lets COMP go about 3.4 µs after it. With VSC at 2.7 V, DUMP rises 2.8 µs after the
-release. Neither MR2 nor MR1 draws current once R has settled, and the wake circuit adds about
-12 nA (MK1) from VSC at tt.
+NB carries the gates of every sink on 20 µm long devices, and MB2 charges it with only 25 nA, so on
+its own it needs tens of µs to come up after PD is released. Two small circuits take care of the
+wake:
+- MK1 (about 7 nA from PB, which MB6 and MPB make only while R is high) and MK2 (a copy of MF3)
+  compare NB with its working level. While NB is low, K rises, and MK3 (200 times the diode MKD)
+  charges NB from VDD. MK2 sinks twice MK1 at the final NB, so the kick stops about 25 mV short
+  of it. MK4 holds K low in power-down.
+- R is pulled to VSC through MR1 while PD is high. Through MR3 and MR4 it turns on MH, which
+  holds O2 high and COMP low. After the release MR2, a sink on NB, discharges R and CR (a 4 µm x
+  4 µm cap_cmim) in about 3 µs, by which time the followers, the tail and O2 have settled. The
+  hold is timed by NB, so it is longer where the bias is weaker. Once R is low, MB7 also turns
+  the wake detector's bias off, so nothing of the wake circuit draws current in operation.
 
 | pin | dir | function |
 |---|---|---|
 | VSC | supply | 2.0 to 2.6 V, also the compared input |
-| VDD, VSS | supply | 1.2 V domain for DUMP and PD |
+| VDD, VSS | supply | 1.2 V domain for the bias, DUMP and PD |
 | VH, VL | in | bench references, 2.6 V and 2.4 V |
-| IB | in | 100 nA from ag_bias IB_COMP (ag_comp holds the diode) |
+| IB | in | 100 nA from ag_bias IB_COMP (ag_comp holds the diode, an lv PMOS on VDD) |
 | PD | in | power-down, active high, 1.2 V domain |
 | DUMP | out | high from VSC ≥ VH until VSC ≤ VL, 0/VDD |
 
@@ -107,83 +119,58 @@ from the PD release to the later of two events: NB last more than 5% away from i
 and R last above 0.3 V. The deck sets rshunt to 1e14 Ω, because a few mismatch samples otherwise
 stopped with "timestep too small" as COMP rose at VH.
 
+`benches/trip.spice` holds VSC at 2.5 V until 40 µs and then lets it creep up through VH at
+1 mV/µs, with ag_bias and the same DUMP load. It prints `i_bias_ua`, the comparator's current from
+VSC between 30 µs and 40 µs, `i_trip_ua`, the highest 1 µs mean of that current over the creep up
+to the DUMP rise, and their ratio `trip_current_ratio`. The project's row on it (at most 1.05)
+allows for the output conductance of the sinks over the 100 mV of the creep. It also counts DUMP
+rises in the creep (`dump_rises`), which shows chatter at the trip as a count above 1.
+
 `benches/startup.spice` loads IB_OSC with the lv PMOS diode of ag_osc (0.3 µm x 0.5 µm) and
-IB_COMP with the four hv PMOS units of ag_comp's MB1, and the hyst bench uses the same oscillator
-load. VDD ramps from 0 to {vdd} in 100 µs and PD is high from 150 µs to 200 µs. Started means both
-output currents within 10% of their final value. For the ramp, the time counts from VDD at 90% of
-its final value and is printed as 0 when the currents are already there. With this core they are,
-because the bias runs from about 0.6 V and follows VDD. A 1 ms ramp at ss_cold and ff_hot was also
-run once outside signoff and started the same way.
+IB_COMP with a copy of ag_comp's MB1 (an lv PMOS, 4 µm x 2 µm in eight fingers, on VDD), and the
+hyst and trip benches use the same oscillator load. VDD ramps from 0 to {vdd} in 100 µs and PD is
+high from 150 µs to 200 µs. Started means both output currents within 10% of their final value.
+For the ramp, the time counts from VDD at 90% of its final value and is printed as 0 when the
+currents are already there. With this core they are, because the bias runs from about 0.6 V and
+follows VDD.
 
 ## Results
 
-All figures are from the schematic netlists. The hyst rows ran with 50 fixed-seed mismatch
-samples at each corner.
+All figures are from the schematic netlists, with the present ag_bias and ag_comp. The hyst rows
+ran with 50 fixed-seed mismatch samples at each corner, and the nominal rows with `--samples 0`:
+
+    signoff sim signoff/alpine_gather.toml hyst --corner CORNER
+    signoff sim signoff/alpine_gather.toml hyst --corner CORNER --samples 0
+    signoff sim signoff/alpine_gather.toml trip --corner CORNER
+    signoff sim signoff/alpine_gather.toml startup --corner CORNER
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| vh_err_mv, nominal | 7.0 | 8.3 | 6.3 |
-| vl_err_mv, nominal | 12.2 | 13.9 | 11.0 |
-| vh_err_mv, worst of 50 samples | 15.8 | 17.1 | 15.0 |
-| vl_err_mv, worst of 50 samples | 25.5 | 27.4 | 24.2 |
+| vh_err_mv, nominal | 7.1 | 11.1 | 4.2 |
+| vl_err_mv, nominal | 11.4 | 13.2 | 10.0 |
+| vh_err_mv, worst of 50 samples | 14.7 | 20.8 | 11.0 |
+| vl_err_mv, worst of 50 samples | 19.5 | 21.3 | 18.2 |
 | wake_glitches, all 50 samples | 0 | 0 | 0 |
-| comp_ready_us, nominal | 3.4 | 3.7 | 2.8 |
-| comp_ready_us, worst of 50 samples | 4.0 | 4.7 | 3.1 |
+| comp_ready_us, nominal | 4.8 | 7.6 | 3.1 |
+| comp_ready_us, worst of 50 samples | 6.8 | 11.5 | 4.1 |
+| i_bias_ua, ag_comp from VSC at 2.5 V, DUMP low | 0.128 | 0.083 | 0.193 |
+| trip_current_ratio | 1.0014 | 1.0021 | 1.0010 |
+| dump_rises in the creep | 1 | 1 | 1 |
 | t_start_us, VDD ramp | 0 | 0 | 0 |
-| t_start_us, PD release | 1.32 | 1.60 | 0.89 |
+| t_start_us, PD release | 1.29 | 1.59 | 0.91 |
+
+At tt the comparator takes 0.32 µW from VSC with DUMP low, against 0.70 µW for the earlier cut,
+and about 0.16 µW from VDD for its share of the bias (IB and the 25 nA of MB2). The vl_err_mv
+margin at ss_cold grew from 2.6 mV to 8.7 mV.
+
+The bias figures below come from the earlier cut's runs and were not rerun with the present
+comparator, whose IB diode now sits on VDD. The bias core itself did not change.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
 | IB_OSC (nA) | 99.6 | 65.7 | 147.6 |
 | IB_COMP (nA) | 99.9 | 66.0 | 148.0 |
 | bias core from VDD (nA) | 167 | 121 | 253 |
-| ag_comp from VSC, DUMP low, VSC 2.5 V (nA) | 278 | 184 | 411 |
-| ag_comp from VSC, DUMP high, VSC 2.5 V (nA) | 1109 | 777 | 1439 |
-
-Power-down leakage at ff_hot is 2.9 nA for ag_bias and ag_comp together (0.2 nA of it from VSC), with the DUMP load and
-the oscillator's diode load included (VH and VL below 0.1 nA). At tt the bias core draws 0.20 µW
-and the comparator 0.70 µW from VSC while DUMP is low, which includes the 100 nA of IB_COMP. DUMP
-stays low while VSC rises from 1.8 V to 2.5 V at every corner. PD asserted during a dump takes
-DUMP low within 0.1 µs and holds REF at VH. After the release, DUMP stays low with VSC held at
-2.45 V, 2.5 V and 2.55 V at every corner. With VSC at 2.3 V or 2.5 V at the release and a 1 µs ramp
-to 2.7 V starting 3 µs after it, DUMP rises at every corner, and with VSC at 2.7 V at the release
-DUMP is high within 3 µs and falls on a ramp to 2.3 V.
-
-The rows were run with:
-
-    signoff sim build/dev/biascomp.toml hyst --corner tt
-    signoff sim build/dev/biascomp.toml hyst --corner ss_cold
-    signoff sim build/dev/biascomp.toml hyst --corner ff_hot
-    signoff sim build/dev/biascomp.toml startup --corner tt
-    signoff sim build/dev/biascomp.toml startup --corner ss_cold
-    signoff sim build/dev/biascomp.toml startup --corner ff_hot
-
-The nominal rows come from the same command with `--samples 0`. The currents, the leakage and the
-checks at low VSC and in power-down came from transient runs of the same netlists with extra
-probes, outside signoff.
-
-The startup rows and every hyst row come from the present ag_bias, with
-
-    signoff sim signoff/alpine_gather.toml startup --corner CORNER --samples 0
-    signoff sim signoff/alpine_gather.toml hyst --corner CORNER --samples 0
-    signoff sim signoff/alpine_gather.toml hyst --corner CORNER
-
-at each corner. The nominal rows did not move when C2 was added, but the worst of 50 samples
-did, because C2 draws its own mismatch value and every later device in the deck then gets a
-different draw. A run with the same capacitor between VDD and VDD, where it does nothing,
-gives exactly the same 50 samples at tt (vl_err_mv 25.5 at sample 42), so the change is a
-different set of samples, not a different circuit. It shows that vl_err_mv has less margin
-than one set suggested: 2.6 mV below the limit at ss_cold. The currents and the crossings
-below were made before C2 was added and have not been rerun.
-
-The crossings below were run once without mismatch, outside signoff, with the kit's corner
-libraries and the hyst deck. None of them shows a DUMP edge during the wake.
-
-| process, temperature, VDD, passives | vh_err_mv | vl_err_mv | comp_ready_us | t_start_us, PD release |
-|---|---|---|---|---|
-| ff, 85 °C, 1.1 V, bcs | 6.7 | 11.5 | 3.4 | 0.64 |
-| ss, −20 °C, 1.1 V, bcs | 7.1 | 12.6 | 3.7 | 1.42 |
-| ss, 85 °C, 1.1 V, wcs | 8.1 | 13.7 | 4.6 | 1.28 |
-| ff, −20 °C, 1.3 V, wcs | 7.2 | 11.9 | 2.6 | 1.38 |
-| sf, 27 °C, 1.2 V, typical | 7.2 | 12.4 | 3.2 | 1.35 |
-| fs, 27 °C, 1.2 V, typical | 7.0 | 11.9 | 3.6 | 1.27 |
 
 ## Design failures met
 
@@ -247,13 +234,24 @@ after NB is up, so no DUMP edge is seen during the wake at any corner or in any 
 the VH trip then came so fast that A dipped before the mirror followed, and in a mismatch sample
 DUMP chattered at VH. Since the kick makes the NB load harmless, MT2 went back to 28 µm x 20 µm.
 
+**Current near the trip point.** In the whole core at tt, with VPV at 0.9 V and a low code, VSC
+climbed to 2.597 V and stayed there. Within 3 mV of VH the earlier comparator's current from VSC
+rose from 0.28 µA to 2.4 µA, and together with the drivers' 1.05 µA that held Cbuff just below the
+threshold, so DUMP never rose. Two paths of that cut conduct more as the input creeps: the CMOS
+NOR that made COMP from O2, whose halves both conduct while O2 is in mid-swing, and the boost tail
+and follower boosts (about 0.5 µA at tt), whose switches took their gate from COMP. The comparator
+was rebuilt so that every branch on VSC is a sink copied from NB. COMP is pulled up by an 18 nA
+source, the boosts are switched by DUMP in the 1.2 V domain, and the IB diode moved to VDD. The trip bench now holds this at every corner
+(trip_current_ratio at most 1.0021). The rebuild also replaced the long boost tail of the entry
+above with MT2 at 8.8 µm x 4 µm under a DUMP switch.
+
 ## Open points
 
 - The bias current moves by x0.66 at ss_cold and x1.48 at ff_hot (PTAT core, rppd and the output
   drain voltage). The comparator meets its rows with this spread, but the oscillator sees it too.
 - IB_OSC follows VDD by about 60%/V (86 nA at 0.96 V, 100 nA at 1.2 V).
-- The crossings ran without mismatch only.
-- While DUMP is high the comparator draws 1.1 µA from VSC at tt (VSC 2.5 V). Its average depends
-  on the dump duty, about 0.34 µA at 20 µW out and more at high light.
+- The crossings have not been rerun with the present comparator.
+- While DUMP is high the comparator draws its boost current (about 0.43 µA more at tt) from VSC.
+  Its average depends on the dump duty and has not been measured on its own in the whole core.
 - The wake checks with VSC steps ran without mismatch, outside signoff. The 50-sample runs cover
   only the hold at 2.5 V.
