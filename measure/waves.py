@@ -112,9 +112,11 @@ def dead_times(time, off_gates, on_gates, level):
 
     off_gates and on_gates are lists of (values, turns_on_rising) for the gate nets of the
     phase that ends and the phase that starts. An NMOS gate turns on rising, a PMOS gate
-    falling. Each turn-on edge is paired with the nearest turn-off edge of every gate of the
-    other phase; the gap runs from the latest of those to the turn-on, so an overlap is
-    negative. Returns every gap, one for each turn-on edge.
+    falling. Each turn-on edge is paired with the turn-off edge of every gate of the other
+    phase: the last one before it where that gate is already off, the next one where it is
+    still on. The gap runs from the latest of those to the turn-on, so an overlap is
+    negative. A turn-on edge whose other phase went off before the record began has no gap.
+    Returns one gap for each turn-on edge that has one.
     """
     off_edges = [crossings(time, values, level, -1 if rising else +1) for values, rising in off_gates]
     on_edges = [crossings(time, values, level, +1 if rising else -1) for values, rising in on_gates]
@@ -125,6 +127,18 @@ def dead_times(time, off_gates, on_gates, level):
     gaps = []
     for on_times in on_edges:
         for t_on in on_times:
-            nearest = [off[np.argmin(np.abs(off - t_on))] for off in off_edges]
-            gaps.append(t_on - max(nearest))
+            paired = []
+            for (values, rising), off in zip(off_gates, off_edges):
+                value = np.interp(t_on, time, values)
+                still_on = value > level if rising else value < level
+                if still_on:
+                    later = off[off >= t_on]
+                    paired.append(later[0] if len(later) else time[-1])
+                else:
+                    earlier = off[off <= t_on]
+                    paired.append(earlier[-1] if len(earlier) else None)
+            if None not in paired:
+                gaps.append(t_on - max(paired))
+    if not gaps:
+        raise MeasureError("no turn-on edge follows a turn-off edge in the record")
     return np.asarray(gaps)

@@ -158,6 +158,14 @@ def test_dead_time_overlap_is_negative():
     assert gaps[0] == pytest.approx(-5e-9, abs=0.05e-9)
 
 
+def test_dead_time_record_starting_inside_a_gap():
+    # ph1 went off before the record began, so the first ph2 edge has no gap of its own
+    ph1 = _gate(TIME, [-1e-6, 2.1e-6], [-0.05e-6, 3.0e-6])
+    ph2 = _gate(TIME, [0.1e-6, 3.011e-6], [2.0e-6, 3.9e-6])
+    gaps = dead_times(TIME, [(ph1, True)], [(ph2, True)], 1.25)
+    assert gaps == pytest.approx([11e-9], abs=0.05e-9)
+
+
 def test_dead_time_takes_latest_off_and_each_on():
     # two gates end the phase 3 ns apart, in both orders; PMOS gates turn on falling
     n_late = _gate(TIME, [0.1e-6], [1.003e-6])
