@@ -37,35 +37,37 @@ Bload vsc 0 i = 50u*(1+tanh((v(dump)-{vdd}/2)/0.06))
 * (500 uA for 1.6 us from 8 us), so the first dump comes without a long charge from the cell.
 Icharge 0 vsc pwl(0 0 8u 0 8.01u 500u 9.6u 500u 9.61u 0)
 
-* Power-down 1 us into that dump, held for 1 ms (DR9). Two integrators time it from DUMP:
-* 1 uA into 1 pF reaches 1 V 1 us after DUMP rises, then 1 nA into 1 pF ends it 1 ms later.
-Bdumpt 0 tdump i = 1u*(v(dump) > {vdd/2} ? 1 : 0)*(v(tdump) < 1.05 ? 1 : 0)
-Ctdump tdump 0 1p
-Bpdt 0 tpd i = 1n*(v(tdump) > 1 ? 1 : 0)
-Ctpd tpd 0 1p
-Bpd pds 0 v = {vdd}*((time < 1u ? 1 : 0) + (v(tdump) > 1 ? 1 : 0)*(v(tpd) < 1 ? 1 : 0))
+* Power-down during that dump, held for 1 ms (DR9). The charger lifts VSC through VH at about
+* 9 us, so PD at 10.5 us falls about 1 us into the dump; the deck prints where it fell. PD is
+* a PWL source, so that its edges are breakpoints (doc/notes/convergence.md).
+Vpd pds 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 10.5u 0 10.501u {vdd} 1010.5u {vdd} 1010.501u 0)
 Rpd pds pd 1k
 * PD wire load estimate
 Cpd pd 0 5f
 Xdut pv vsc vsc vsc vdd 0 vh vl pd rsel f0 f1 f2 c0 c1 c2 c3 c4 c5 c6 dump ag_core
 
-.ic v(vsc)=2.3 v(pv)=1.3 v(tdump)=0 v(tpd)=0
+* The flying capacitors float while every switch is off, so they start charged to the cell
+* voltage; without these values the operating point in power-down did not converge.
+.ic v(vsc)=2.3 v(pv)=1.3 v(xdut.xconv.c1t)=1.3 v(xdut.xconv.c2t)=1.3
++ v(xdut.xconv.c1b)=0 v(xdut.xconv.c2b)=0
 .tran 5n 1025u 0 50n
 
 .control
 set num_threads=1
 * tight truncation-error control, as in every whole-core deck (doc/notes/convergence.md)
 option method=gear reltol=1e-4 rshunt=1e12 trtol=0.3
-save v(vdd) v(vsc) v(dump) v(pd) v(tdump) v(tpd) v(xdut.xconv.g1) v(xdut.xconv.g2b)
+save v(vdd) v(vsc) v(dump) v(pd) v(xdut.xconv.g1) v(xdut.xconv.g2b)
 run
 let half = mean(v(vdd))/2
 
 * release with VSC below VL
 meas tran t_rel_a when v(pd)=$&half fall=1
 meas tran vsc_rel_a find v(vsc) at=$&t_rel_a
+* ag_nov leaves power-down straight into ph2, a few ns after the release and whatever the
+* oscillator does, so the first valid edge is the first ph1 turn-on, which needs a CLK edge
 meas tran t_g1_a when v(xdut.xconv.g1)=1.15 rise=1
 meas tran t_g2_a when v(xdut.xconv.g2b)=1.15 fall=1
-let t_wake_us = (min(t_g1_a, t_g2_a) - t_rel_a)*1e6
+let t_wake_us = (t_g1_a - t_rel_a)*1e6
 echo "t_wake_us = $&t_wake_us"
 echo "vsc_at_release_v = $&vsc_rel_a"
 
@@ -78,7 +80,7 @@ meas tran dump_b_pd max v(dump) from=$&t_pd_settled to=$&t_rel_b
 meas tran vsc_b_pd min v(vsc) from=$&t_pd_b to=$&t_rel_b
 meas tran t_g1_b when v(xdut.xconv.g1)=1.15 rise=1 td=$&t_rel_b
 meas tran t_g2_b when v(xdut.xconv.g2b)=1.15 fall=1 td=$&t_rel_b
-let t_wake_b_us = (min(t_g1_b, t_g2_b) - t_rel_b)*1e6
+let t_wake_b_us = (t_g1_b - t_rel_b)*1e6
 let pd_after_dump_us = (t_pd_b - t_dump_b)*1e6
 let pd_length_us = (t_rel_b - t_pd_b)*1e6
 echo "t_wake_us = $&t_wake_b_us"
