@@ -28,6 +28,9 @@ Rc5 0 c5 1k
 Rc6 0 c6 1k
 Xdut pv vsc vsc vsc vdd 0 vh vl pd rsel f0 f1 f2 c0 c1 c2 c3 c4 c5 c6 dump ag_core
 
+* The flying capacitors float while every switch is off; without initial values the operating
+* point at ss_cold and 85 C did not converge.
+.ic v(xdut.xconv.c1t)=0.9 v(xdut.xconv.c2t)=0.9 v(xdut.xconv.c1b)=0 v(xdut.xconv.c2b)=0
 * a transient, so that a failed operating point cannot pass for an idle state
 .tran 10n 50u 0 100n
 .control
