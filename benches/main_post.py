@@ -60,7 +60,7 @@ def plot(path, time, waves, corner):
         axis.plot(micro, waves[name], linewidth=0.8)
         axis.set_ylabel(label)
         axis.grid(True, linewidth=0.3)
-    axes[0].set_title(f"ag_core from the bench cell at 300 lux, code (7, 2), {corner} (schematic)")
+    axes[0].set_title(f"ag_core from the bench cell at 300 lux, code (7, 2) then (5, 2), {corner} (schematic)")
     axes[-1].set_xlabel("time (us)")
     figure.tight_layout()
     figure.savefig(path)
