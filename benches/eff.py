@@ -17,11 +17,13 @@ UNIT_C = 20e-12
 LEVELS = [ROOT / "spice" / "ag_conv.spice", ROOT / "spice" / "ag_core.spice"]
 TARGET_UW = 20.0
 WINDOW_UW = (19.0, 21.0)
-FULL_RUNS = 3
+# One whole-core run: a second one, with the block runs scaled to the first, doubles the
+# bench's time (about an hour of CPU a run)
+FULL_RUNS = 1
 LOAD_A = 100e-6
 CBUFF = 2e-9
 VH, VL = 2.6, 2.4
-VSC0 = 2.59
+VSC0 = 2.63
 
 
 def oscillator_table(corner):
@@ -64,8 +66,12 @@ echo "stage_pdrive = $&pdrive"
 """
 
 
-def stage_factor(corner, frequency):
-    """R_out over R_SSL and the gate-drive power of the stage, full bank, VSC held at 2.5 V."""
+def stage_resistance(corner, frequency):
+    """Fast-switching-limit resistance and gate-drive power of the stage, full bank, VSC at 2.5 V.
+
+    The measured R_out is split as R_out^2 = R_SSL^2 + R_FSL^2, so that it can be carried to
+    the other frequencies: R_SSL goes as 1/(C f), R_FSL (switches and wiring) stays.
+    """
     period = 1 / frequency
     dead = 10e-9
     body = STAGE.format(vpv=VPV, vsc_mid=2.5, vdd=corner.vdd, dead=dead,
@@ -75,15 +81,52 @@ def stage_factor(corner, frequency):
     current = found["stage_iout"]
     if current <= 0:
         raise SimulationError(f"stage delivers no current ({current:g} A)")
+    r_out = (3 * VPV - 2.5) / current
     r_ssl = 2 / (8 * UNIT_C * frequency)
-    return (3 * VPV - 2.5) / current / r_ssl, found["stage_pdrive"]
+    return np.sqrt(max(r_out ** 2 - r_ssl ** 2, 0.0)), found["stage_pdrive"]
 
 
-def predicted_uw(units, frequency, factor, drive_w, drive_f):
-    """Load power from the SSL model: P = VSC (3 VPV - VSC) / R_out less drive power."""
-    r_out = factor * 2 / (units * UNIT_C * frequency)
+COMPARATOR = """
+* comparator with its bias, VSC held inside the window, DUMP on a logic input
+Vsc vscs 0 {vsc_mid}
+Rsc vscs vsc 10
+Vdd vdd 0 {vdd}
+Vvh vhs 0 {vh}
+Rvh vhs vh 1k
+Vvl vls 0 {vl}
+Rvl vls vl 1k
+Vpd pds 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+Rpd pds pd 1k
+Xbias vdd 0 vsc pd ibo ibc ag_bias
+Xcomp vsc vdd 0 vh vl ibc pd dump ag_comp
+Xload ibo ibo vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
+Xnext dumpb dump vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xnextn dumpb dump 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+.tran 5n 20u
+.control
+set num_threads=1
+option method=gear reltol=1e-4 rshunt=1e12
+run
+meas tran isc avg i(vsc) from=12u to=20u
+let pcomp = -isc*{vsc_mid}
+echo "comparator_pvsc = $&pcomp"
+.endc
+"""
+
+
+def comparator_power(corner):
+    """Power that ag_comp draws from VSC with DUMP low, VSC at the middle of the window."""
+    body = COMPARATOR.format(vsc_mid=(VH + VL) / 2, vdd=corner.vdd, vh=VH, vl=VL)
+    found = dict(figures(run_deck(corner, "eff_comp", body)))
+    return found["comparator_pvsc"]
+
+
+def predicted_uw(units, frequency, r_fsl, scale, drive_w, drive_f, comparator_w):
+    """Load power: P = VSC (3 VPV - VSC) / R_out less drive and comparator, R_out from SSL and FSL."""
+    r_ssl = 2 / (units * UNIT_C * frequency)
+    r_out = scale * np.hypot(r_ssl, r_fsl)
     vsc = (VH + VL) / 2
-    return (vsc * (3 * VPV - vsc) / r_out - drive_w * frequency / drive_f) * 1e6
+    return (vsc * (3 * VPV - vsc) / r_out - drive_w * frequency / drive_f - comparator_w) * 1e6
 
 
 CORE = """
@@ -119,7 +162,8 @@ Bdumped 0 dumped i = 1u*(v(dump) > {vdd}/2 ? 1 : 0)
 Cdumped dumped 0 1p
 Bdone done 0 v = (v(dumped) > 6 ? 1 : 0)*(v(dump) < {vdd}/2 ? 1 : 0)
 
-* Cbuff starts just below VH, so the first dump comes as soon as the comparator is awake
+* Cbuff starts 30 mV above VH: the first phases after the release take about 40 mV from it
+* at tt, and the first dump should come as soon as the comparator is awake
 .ic v(vsc)={vsc0} v(vpv)={vpv} v(xdut.xconv.c1t)={vpv} v(xdut.xconv.c2t)={vpv}
 + v(xdut.xconv.c1b)=0 v(xdut.xconv.c2b)=0 v(dumped)=0
 .tran 5n {stop} 0 {max_step}
@@ -208,9 +252,22 @@ def main():
     corner = Corner()
     table = oscillator_table(corner)
     f_ref = min(table, key=lambda hz: abs(hz - 520e3))
-    factor, drive_w = stage_factor(corner, f_ref)
+    r_fsl, drive_w = stage_resistance(corner, f_ref)
+    comparator_w = comparator_power(corner)
+    scale = 1.0
     print("oscillator table (kHz): " + " ".join(f"{hz / 1e3:.1f}" for hz in table))
-    print(f"stage_factor = {factor:.4f}")
+    print(f"stage_r_fsl_kohm = {r_fsl / 1e3:.3f}")
+    print(f"comparator_uw = {comparator_w * 1e6:.4f}")
+
+    # The block runs predict more than the whole core delivers (19.8 against 19.3 uW at tt),
+    # so when no code is predicted to reach the window the bench fails without a whole-core run.
+    reach = max(predicted_uw(c + 1, frequency, r_fsl, scale, drive_w, f_ref, comparator_w)
+                for frequency in table for c in range(8))
+    print(f"pout_max_predicted_uw = {reach:.4f}")
+    if reach < WINDOW_UW[0]:
+        print(f"no code can give {WINDOW_UW[0]}-{WINDOW_UW[1]} uW: the block runs predict at most "
+              f"{reach:.2f} uW", file=sys.stderr)
+        return 1
 
     tried = set()
     best = None
@@ -220,7 +277,7 @@ def main():
             for c in range(8):
                 if (c, f) in tried:
                     continue
-                guess = predicted_uw(c + 1, frequency, factor, drive_w, f_ref)
+                guess = predicted_uw(c + 1, frequency, r_fsl, scale, drive_w, f_ref, comparator_w)
                 # inside the window the lowest frequency wins: drive power goes with f
                 inside = WINDOW_UW[0] + 0.3 <= guess <= WINDOW_UW[1] - 0.3
                 candidates.append((not inside, f if inside else abs(guess - TARGET_UW), -c, c, f, guess))
@@ -235,7 +292,7 @@ def main():
             best = (c, f, result)
         if WINDOW_UW[0] <= result["pout_uw"] <= WINDOW_UW[1]:
             break
-        factor *= guess / result["pout_uw"]
+        scale *= guess / result["pout_uw"]
 
     c, f, result = best
     print(f"code_c = {c}")
