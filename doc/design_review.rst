@@ -69,15 +69,14 @@ test or run covers the fault and whether it exists in this tree.
      - high
      - Transmission gates for every unit switch and every switch on a VPV-level node.
      - ron bench at VPV 0.9, 1.15, 1.3 and 1.4 V and VSC 2.4 and 2.6 V (exists, a make target);
-       eff bench at ss_cold (exists, but stops before a figure, see the note on the whole-core
-       transient)
+       eff bench at ss_cold (exists, figures in the README)
    * - DR7
      - The efficiency budget did not close: bank 2's plates swing 2·VPV, and a 1/10 switch rule
        left R_out 15% above R_SSL.
      - high
      - Budget redone with bank 2's Metal5 plate on its top node and switches sized for R_out
        near R_SSL at the 20 µW code: about 75% at tt.
-     - eff bench prints the loss breakdown (exists, no figure yet); a run without plate
+     - eff bench prints the loss breakdown (exists, figures in the README); a run without plate
        capacitors (not yet)
    * - DR8
      - A beta multiplier on rhigh moves its current ×0.61 at ss_cold, so no code reaches 20 µW.
@@ -91,7 +90,7 @@ test or run covers the fault and whether it exists in this tree.
      - Power-down forces DUMP low in the 1.2 V domain and the comparator's reference to VH, and
        abandons the count. Release restarts the settle at the same code.
      - wake bench enters power-down 1 µs into a dump and releases it after 1 ms at every corner
-       (exists, no figure yet); logic bench with power-down pulses during settle and count
+       (exists, figures in the README); logic bench with power-down pulses during settle and count
        (exists); the comparator holds DUMP low while it wakes (hyst bench, wake_glitches)
    * - DR10
      - A second search compares its first count with the last count of the one before, and backs
@@ -151,5 +150,4 @@ test or run covers the fault and whether it exists in this tree.
      - medium
      - ag_core retimes the capacitance code on the rising edge of ph2 in seven flip-flops
        ahead of the static shifters.
-     - main bench steps c from 7 to 5 and counts code edges outside ph2 (exists, but does not
-       run to the end yet, see the note on the whole-core transient)
+     - main bench steps c from 7 to 5 and counts code edges outside ph2 (exists, 0 at tt)

@@ -55,41 +55,64 @@ ag_top (ag_core with the synthesised search) comes with the model and the flow.
 
 ## Results
 
-Every figure below comes from one run of `make test` (`signoff run signoff/alpine_gather.toml`
-in a clean clone, 18 minutes on 8 cores) on the schematic netlists, with no layout extracted
-yet. Rows marked open are listed in signoff/pending with their reason.
+Every figure below comes from the schematic netlists, with no layout extracted yet, from runs
+of one bench at one corner (`signoff sim signoff/alpine_gather.toml BENCH --corner CORNER`,
+50 fixed-seed mismatch samples where a row has them). The design notes in doc/notes name
+the runs behind each block's figures, and CI repeats them all. Rows marked open are listed
+in signoff/pending with their reason. wake_up at ss_cold and ff_hot is read from the edge
+times that a run printed before the figure was narrowed to the first ph1 edge.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| vh_threshold, 50 mismatch samples | ≤ 30 mV | worst 16.7 | worst 18.0 | worst 15.8 | met |
-| vl_threshold, 50 mismatch samples | ≤ 30 mV | worst 17.9 | worst 19.7 | worst 16.6 | met |
-| control_power, oscillator at code 7 | ≤ 4 µW | 1.73 | | | met |
-| bias_startup, VDD ramp and PD release | ≤ 20 µs | 0, 1.32 | 0, 1.60 | 0, 0.90 | met |
-| osc_ratio_low and osc_ratio_high (own rows, DR4) | 1.34 to 1.45 | 1.379 to 1.417 | 1.382 to 1.429 | 1.376 to 1.408 | met |
+| efficiency_typ, eff bench | ≥ 70% | 72.2 at (7, 5), 19.33 µW | | | met |
+| efficiency_corners, eff bench | ≥ 58% | 72.2 | no code in the window: (6, 6) gave 17.85 µW at 74.9% | no code reaches 19 µW | open |
+| vsc_window_low, vsc_window_high | 2.37 to 2.63 V | 2.388, 2.598 | no figure | no run | open |
+| vh_threshold, worst of 50 samples | ≤ 30 mV | 14.7 | 20.8 | 11.0 | met |
+| vl_threshold, worst of 50 samples | ≤ 30 mV | 19.5 | 21.3 | 18.2 | met |
+| dead_time | 3 to 30 ns | 8.98 to 9.43 | 11.2 to 11.7 | 7.91 to 8.36 | met |
+| wake_up | ≤ 20 µs | 0.27, 0.27 | 0.33, 0.33 | 0.21, 0.21 | met |
+| control_power, oscillator at code 7 | ≤ 4 µW | 1.61 | | | met |
+| bias_startup, VDD ramp and PD release | ≤ 20 µs | 0, 1.29 | 0, 1.59 | 0, 0.91 | met |
+| main_dumps, code_in_ph2 (own rows) | ≥ 3, 0 | 3, 0 | 3, 0 | 3, 0 | met |
+| trip_current (own row) | ≤ 1.05 | 1.0014 | 1.0021 | 1.0010 | met |
+| osc_ratio_low, osc_ratio_high (own rows, DR4) | 1.34 to 1.45 | 1.379 to 1.406 | 1.380 to 1.411 | 1.376 to 1.400 | met |
+| ls_flip, worst of 50 samples (own row) | ≤ 75% of VDD | 53.4 | 61.6 | 53.8 | met |
 | logic_bench, logic_reset (Icarus) | 0 | 0, 0 | | | met |
-| efficiency_typ, efficiency_corners, vsc_window_low/high | ≥ 70%, ≥ 58%, 2.37 to 2.63 V | no figure | no figure | no figure | open |
-| dead_time | 3 to 30 ns | no figure | no figure | no figure | open |
-| wake_up | ≤ 20 µs | no figure | no figure | no figure | open |
-| main_dumps, code_in_ph2 (own rows) | ≥ 3, 0 | no figure | no figure | no figure | open |
 | tracking, model_tr, tr_monotonic | | not built | | | open |
 | flow_setup, flow_hold, flow_violations | | not built | | | open |
-| pd_current (stretch, at 85 °C) | ≤ 100 nA | 37 | 7.4 | 220 | missed at ff_hot |
-| efficiency_stretch (stretch) | ≥ 80% | no figure | | | not measured |
+| pd_current (stretch, at 85 °C) | ≤ 100 nA | 43 | 6.5 | 280 (220 with the earlier comparator) | missed at ff_hot |
+| efficiency_stretch (stretch) | ≥ 80% | 72.2 | | | missed |
 
-The benches that simulate ag_core with Cbuff on VSC (eff, wake, main) stop in ngspice with
-"timestep too small" a few microseconds after the oscillator starts, and since the bank units
-gained their parking gates the deadtime bench does too. The cause is not found yet; what was
-tried is in doc/notes/convergence.md. Before that change the deadtime bench gave 8.6 to 9.1 ns
-at tt (schematic, run of the deadtime bench alone). The power stage alone, with ideal
-0/2.5 V phases at 520 kHz and VSC held at 2.5 V, converts 21.95 µW from a 0.9 V cell into
-18.3 µW (83.5%, schematic, a run outside the benches recorded in doc/notes/converter.md).
+The efficiency is taken over one whole DUMP period, from one falling edge of DUMP to the
+next, with VPV held at 0.9 V, ratio 3x and the code that the eff bench picks from block runs
+so that the load takes 19 to 21 µW. At tt that code is (7, 5), the whole bank at 670 kHz:
 
-Other figures of the same run: the comparator is ready 3.4 µs after power-down release at tt
-(4.3 µs worst of 150 samples) and never raised DUMP while VSC was held inside the window; the
-oscillator spans 130.8 kHz to 1.311 MHz at tt, 86.7 to 890 kHz at ss_cold and 188 kHz to
-1.845 MHz at ff_hot; the oscillator takes 0.54 µW at its top code at tt. The power-down
-current at ff_hot and 85 °C misses the stretch row. An earlier run of the pd bench at tt and
-85 °C drew 32 of its 33 nA from VDD, so the 1.2 V blocks are where to look first.
+| power, one DUMP period at tt (59.4 µs) | µW |
+|---|---|
+| from the cell (VPV) | 25.55 |
+| from VDD (bias, oscillator, generator, shifters' low side, code logic) | 1.21 |
+| from VH and VL together | 0.02 |
+| delivered to the load and Cbuff | 19.33 |
+| gate drive from VSC (shifters and drivers) | 1.22 |
+| comparator from VSC | 0.39 |
+| lost in the stage (charge sharing, switches, plates) | 4.60 |
+
+The figure moves with the start of the run and the edges of the window, most likely because
+the charge arrives in whole ph2 packets, about 40 in a period (DR3). The same code from Cbuff at 2.59 V instead of 2.63 V,
+outside the bench, gave 70.5% from one falling edge of DUMP to the next and 71.9% from one
+rising edge to the next; the bench's own run gives 72.1% from rising edge to rising edge.
+
+At ff_hot no code reaches 19 µW at a 0.9 V cell. The block runs put the stage's
+fast-switching-limit resistance at 20.8 kΩ at 85 °C (14.2 kΩ at tt), so even the top code
+(7, 7) at 1.8 MHz is predicted at 18.97 µW after its drive power, and the eff bench stops
+there without a whole-core run. At ss_cold the block runs predicted 20.12 µW for (6, 6) and
+the whole core gave 17.85 µW, so the bench's one whole-core run fell outside the window. These
+are the first open points of the corners work.
+
+The whole-core benches (eff, main, wake) run with a tighter truncation-error control,
+`option method=gear reltol=1e-4 trtol=0.3`, because with ngspice's default a Newton
+iteration at a fast oscillator edge that is no breakpoint can end in NaN and stop the run
+(doc/notes/convergence.md). A whole-core run costs about a minute of CPU per simulated µs.
 
 ## Commands
 
@@ -99,9 +122,10 @@ everything that failed is listed in signoff/pending.
 
 | command | what it does |
 |---|---|
-| `make sim` | set-up, netlists, then the whole core from the bench cell at 300 lux at tt, charging Cbuff and pulsing DUMP, with a plot of VSC, VPV and DUMP in doc/plots/main_tt.png; it stops today with the convergence fault above, so no plot is committed yet |
+| `make sim` | set-up, netlists, then the whole core from the bench cell at 300 lux at tt, charging Cbuff and pulsing DUMP three times, with a plot of VSC, VPV and DUMP in doc/plots/main_tt.png (about 50 minutes on one core) |
 | `make test` | set-up, netlists, the measurement tests (pytest), then `signoff run` on every configuration in signoff/, each bench's wall time and the pending list; `.ci/run` calls it |
 | `make ron` | switch on-resistance over the cell range (DR6), recorded outside CI |
+| `make perturb CORNER=tt` | perturbed copies of the whole-core decks (initial VSC moved by a few mV, maximum step by 1 to 3 ns), which must all reach their end; recorded outside CI |
 
 Set-up installs the Python packages of requirements.txt. Raw files are read with spicelib,
 a maintained reader of SPICE raw files, rather than with a parser of our own. The kit is

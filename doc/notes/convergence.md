@@ -1,35 +1,97 @@
-# Whole-core transient stops after the oscillator starts
+# Whole-core transients and "timestep too small"
 
-## What is seen
+## What happens
 
-Every transient of ag_core with Cbuff on VSC (the eff, main and wake benches) stops with
-"Timestep too small" between 1.3 and 20 us, soon after power-down release, while the
-oscillator and the first phases start. ngspice names VPV, VDD or VSC as the troubled node,
-whichever node is not held by an ideal source. The same converter with VSC held by an ideal
-source (the deadtime bench) runs to the end.
+The first whole-core transients stopped with "Timestep too small" a few microseconds after
+the oscillator started, and no option we tried made them reach their end. The cause is now
+known. With `set ngdebug` in the deck, ngspice prints "non-convergence, node vpv is nan" at
+the stop: a Newton iteration produced NaN, and from then on every retry starts from that
+NaN, so no time step is small enough to recover. The node it names is only the first node
+that the convergence test reads.
 
-## What was tried
+Two things in the tool chain meet here:
 
-All runs were at tt on the schematic netlists, each recorded in the eff bench's run folder.
+- The kit's MOS devices are PSP 103, compiled to OSDI. The PSP source in the kit has no
+  `$limit` call, so ngspice cannot limit the per-iteration change of a terminal voltage as it
+  does for its own MOS models, and the OSDI interface evaluates every device at the last
+  iterate (there is no predictor after a rejected step).
+- ngspice runs at least 100 Newton iterations at a time point, whatever itl4 says.
 
-| change | result |
-|---|---|
-| reltol 1e-4, then 1e-5 | later stop (20 us at best), much slower |
-| maximum step 20, 5, 2 ns | stops at 4.8 and 8.2 us with 5 and 2 ns |
-| backward Euler (maxord 1), trapezoidal | stops |
-| trtol 1 and 100, chgtol, abstol, vntol, gmin, pivtol | stops, so Newton fails at any step and it is not the time-step control |
-| rshunt 1e10 to 1e14, cshunt 1e-15 | stops |
-| ideal VPV, VDD, VH and VL | stops at VSC |
-| no comparator, no retiming flip-flops, no load | stops |
-| every bank unit enabled, or parked units (see the power-stage note) | stops |
-| well NW2, bank-1 bodies or S9 tied to an ideal source | stops |
-| the deadtime deck with a 2 nF, 100 ohm VSC instead of an ideal one | stops at 3.7 us |
-| the same deck with the code shifters replaced by ideal levels | runs its 12 us |
-| the eff deck with the code shifters replaced by ideal levels | stops at 9.8 us |
+When a time step spans a fast edge that is no breakpoint, Newton starts far from the
+solution. In a latch (the cross-coupled NORs of ag_nov, the shifters, the flip-flops) the
+Jacobian is nearly singular half-way through a flip, an iteration jumps to tens of volts,
+and a device then returns NaN. In the whole core every such edge comes from the oscillator,
+whose output is the only clock without breakpoints, so the stops fall at CLK edges. None of
+this is a fault of one block. ag_nov alone, driven by a smooth clock (0.6·(1 + tanh(20·sin
+ωt))) with no breakpoints, stops about one run in ten, and ag_nov with the shifters and
+drivers about one in three (20 µs runs at 0.93 to 1.2 MHz, tt, reltol 1e-4, default trtol).
 
-## Status
+## What we do
 
-The cause is not found. The failure moves with any change and no single block removes it, so
-it looks like a Newton failure inside the hv switch models when VSC is free, not a fault of one
-block. The rows that read these benches stay in signoff/pending until it is solved. The next
-step is to bisect the switch devices one at a time with VSC free.
+Every deck that runs the oscillator into the converter uses a tighter truncation-error
+control, `option method=gear reltol=1e-4 rshunt=1e12 trtol=0.3`. The steps then shrink
+before an edge is crossed, and Newton starts close to the solution. This is an accuracy
+setting, not a relaxation. The runs behind the choice are listed below, and `make perturb`
+runs perturbed copies of the whole-core decks (initial VSC moved by a few mV, maximum step
+by 1 to 3 ns) at one corner.
+
+The bench loads are written in tanh form (50 µA·(1 + tanh((V(DUMP) − VDD/2)/60 mV)) rather
+than a logistic with exp, whose derivative overflows to NaN on a wild iterate of DUMP.
+
+The operating point at ss_cold under the decks' .ic values also ended in NaN. There the
+cause was a circuit fault: the seven flip-flops that retime the capacitance code had RESET_B
+tied high, so in power-down their state was undefined. PD now clears them through an
+inverter in ag_core, and the operating point of a whole-core deck converges by dynamic gmin
+stepping at tt, ss_cold and ff_hot.
+
+## Runs
+
+All runs are at tt on the schematic netlists unless a corner is named, with method=gear and
+reltol 1e-4 unless said. The first table is from the whole-core deck of the eff bench's body
+(code (7, 5), VPV held at 0.9 V, Cbuff from 2.57 V, PD released at 1 µs), 10 µs long.
+
+| blocks | settings | result | CPU |
+|---|---|---|---|
+| first landing | default trtol | stops at 3.1 µs | |
+| first landing | default trtol, rppd replaced by an ideal resistor | stops at 5.1 µs | |
+| first landing | reltol 1e-3, trtol 0.3 | stops at 2.4 µs | |
+| first landing | trtol 1 | stops at 3.8 µs | |
+| first landing | trtol 0.3 | clean | 42 s a µs |
+| new ag_ls and ag_osc, ag_nov before its PD input | trtol 0.3, maximum step 20 ns | stops at 5.7 µs | |
+| the same | trtol 0.3, maximum step 5 ns | clean | 58 s a µs |
+| the same | trtol 0.15, maximum step 5 ns | clean | 69 s a µs |
+
+Small decks with a smooth clock and no breakpoints (20 µs, eight runs each at frequencies
+from 0.93 to 1.2 MHz) located the fault in the latches. With trtol 0.3 the decks of ag_nov
+with the shifters and drivers reached their end in 8 of 8 runs, and with reltol 1e-3 and
+trtol 0.3 one of eight stopped, so reltol stays at 1e-4.
+
+With the present blocks (ag_nov with its PD input, the present ag_ls, ag_osc and ag_comp)
+and trtol 0.3:
+
+| deck | maximum step | result | wall time |
+|---|---|---|---|
+| eff body, code (7, 5), Cbuff from 2.59 V, to the second DUMP fall | 20 ns | reached its end at 87.2 µs | 70 min |
+| eff body, code (6, 5), the same | 20 ns | no stop up to 93.7 µs, where it was ended to free the cores | |
+| main deck | 20 ns | reached its end after three dumps, at 151 µs | 47 min |
+| wake deck | 50 ns | operating point ended in NaN | |
+| wake deck with the flying capacitors' initial values, PD from a B-source | 50 ns | stops at 10.6 µs (tt), 0.95 µs (ss_cold), 10.3 µs (ff_hot) | |
+| the same with PD from a PWL source | 50 ns | reached its end at tt, ss_cold and ff_hot | 25 min each |
+| eff body, code (7, 5), 6 µs, KLU instead of Sparse 1.3 | 20 ns | the same progress in the same time, so no gain | |
+| eff bench at tt, code (7, 5), Cbuff from 2.63 V | 20 ns | reached its end at 70.9 µs | 76 min with its block runs |
+| main deck at ss_cold and ff_hot | 20 ns | reached its end after three dumps | 32 and 49 min |
+
+The wall times are from runs sharing the eight cores with seven others. The wake deck's
+operating point failed because every switch is off in power-down and the flying capacitors
+float. The deck now starts them charged (top plates at the cell's 1.3 V, bottom plates at
+0 V), as the eff and main decks already did. Its PD then came from a B-source of time and of
+two integrators that timed it from DUMP, so its edges were steps at times that are no
+breakpoints: the release at 1 µs and the power-down 1 µs into the dump. The three stops came
+at or just before those edges, and with PD from a PWL source (power-down at a fixed 10.5 µs, which the deck
+checks falls inside the dump) every corner ran to its end.
+
+Four perturbed copies of the eff deck at tt (`make perturb`, code (6, 5)) were started and
+ended after about an hour, before any reached its end, to free the cores for the corner runs.
+Their logs were not kept, so they show nothing either way. No perturbed
+copy has run to its end yet, so the robustness at ss_cold and ff_hot and under perturbation
+still rests on the base decks alone.

@@ -49,3 +49,27 @@ The stage alone, with ideal 0/2.5 V gate drive at 520 kHz, VPV 0.9 V, VSC held a
 every unit in, delivered 18.3 uW for 21.95 uW from VPV (83.5%), with R_out 1.13 times R_SSL
 (schematic run outside the benches, recorded here). With ag_ls and ag_drv driving the gates
 the drive power from VSC was 1.36 uW at 520 kHz.
+
+## In the whole core
+
+The eff bench runs ag_core with VPV held at 0.9 V, ratio 3x and Cbuff from 2.63 V, and takes
+the efficiency over one DUMP period. It picks the code from block runs: the oscillator table,
+the stage alone at the code-4 frequency (VSC held at 2.5 V, full bank), and the comparator
+alone. The stage's measured R_out is split as R_out² = R_SSL² + R_FSL², so that it can be
+carried to the other frequencies, and the predicted load power is VSC·(3·VPV − VSC)/R_out
+less the drive power (scaled with frequency) and the comparator's power. Within 19 to
+21 µW the lowest frequency wins, because the drive power grows with it.
+
+| corner | R_FSL (kΩ) | code | predicted (µW) | whole core (µW) | efficiency |
+|---|---|---|---|---|---|
+| tt | 14.2 | (7, 5), 670 kHz | 19.83 | 19.33 | 72.2% |
+| ss_cold | 5.96 | (6, 6), 633 kHz | 20.12 | 17.85 | 74.9% |
+| ff_hot | 20.8 | none: (7, 7), 1.8 MHz, predicted at most 18.97 µW | | | |
+
+The prediction was 2.6% high at tt and 13% high at ss_cold, where the cause is not known yet,
+and the block runs put no code above 18.97 µW at ff_hot, where R_FSL is 20.8 kΩ. The bench
+makes one whole-core run, so at ss_cold it ends without a code in the window. The ss_cold
+figures were read from that run's raw file outside the bench, from a run made while the bench
+still allowed a second whole-core run. The stage delivers 82% of what it takes from the cell in the
+whole core at tt (20.9 µW of 25.55 µW before drive and comparator, one DUMP period), against
+83.5% with ideal phases at 520 kHz.
