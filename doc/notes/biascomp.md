@@ -253,5 +253,9 @@ above with MT2 at 8.8 µm x 4 µm under a DUMP switch.
 - The crossings have not been rerun with the present comparator.
 - While DUMP is high the comparator draws its boost current (about 0.43 µA more at tt) from VSC.
   Its average depends on the dump duty and has not been measured on its own in the whole core.
+- In the eff bench's run at tt (code (7, 5)), VH sources 89 nA while DUMP is low and 0.50 µA
+  while it is high, and VL sinks the same current, so MSH and MSL conduct at the same time.
+  The power is small (0.02 µW net), but the references would have to sink current, and the
+  cause (how far the gate levels of MSH and MSL stay from VSC) has not been traced yet.
 - The wake checks with VSC steps ran without mismatch, outside signoff. The 50-sample runs cover
   only the hold at 2.5 V.
