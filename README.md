@@ -112,7 +112,10 @@ are the first open points of the corners work.
 The whole-core benches (eff, main, wake) run with a tighter truncation-error control,
 `option method=gear reltol=1e-4 trtol=0.3`, because with ngspice's default a Newton
 iteration at a fast oscillator edge that is no breakpoint can end in NaN and stop the run
-(doc/notes/convergence.md). A whole-core run costs about a minute of CPU per simulated µs.
+(doc/notes/convergence.md). A whole-core run costs about a minute of CPU per simulated µs,
+so CI is far over its 30-minute aim: `.ci/run` on a clean clone took 84 minutes on 8 cores
+and ended in SIGNOFF OPEN, with the eff bench's longest run (tt) at 66 minutes and main's at
+47 minutes. The figures of that run equal the ones in the table above.
 
 ## Commands
 
