@@ -67,12 +67,12 @@ times that a run printed before the figure was narrowed to the first ph1 edge.
 | efficiency_typ, eff bench | ≥ 70% | 72.2 at (7, 5), 19.33 µW | | | met |
 | efficiency_corners, eff bench | ≥ 58% | 72.2 | no code in the window: (6, 6) gave 17.85 µW at 74.9% | no code reaches 19 µW | open |
 | vsc_window_low, vsc_window_high | 2.37 to 2.63 V | 2.388, 2.598 | no figure | no run | open |
-| vh_threshold, worst of 50 samples | ≤ 30 mV | 14.7 | 20.8 | 11.0 | met |
-| vl_threshold, worst of 50 samples | ≤ 30 mV | 19.5 | 21.3 | 18.2 | met |
+| vh_threshold, worst of 50 samples | ≤ 30 mV | 15.3 | 20.5 | 12.1 | met |
+| vl_threshold, worst of 50 samples | ≤ 30 mV | 19.9 | 21.7 | 18.5 | met |
 | dead_time | 3 to 30 ns | 8.98 to 9.43 | 11.2 to 11.7 | 7.91 to 8.36 | met |
 | wake_up | ≤ 20 µs | 0.27, 0.27 | 0.33, 0.33 | 0.21, 0.21 | met |
 | control_power, oscillator at code 7 | ≤ 4 µW | 1.61 | | | met |
-| bias_startup, VDD ramp and PD release | ≤ 20 µs | 0, 1.29 | 0, 1.59 | 0, 0.91 | met |
+| bias_startup, VDD ramp and PD release | ≤ 20 µs | 0, 1.31 | 0, 1.59 | 0, 0.90 | met |
 | main_dumps, code_in_ph2 (own rows) | ≥ 3, 0 | 3, 0 | 3, 0 | 3, 0 | met |
 | trip_current (own row) | ≤ 1.05 | 1.0014 | 1.0021 | 1.0010 | met |
 | osc_ratio_low, osc_ratio_high (own rows, DR4) | 1.34 to 1.45 | 1.379 to 1.406 | 1.380 to 1.411 | 1.376 to 1.400 | met |
@@ -115,7 +115,9 @@ iteration at a fast oscillator edge that is no breakpoint can end in NaN and sto
 (doc/notes/convergence.md). A whole-core run costs about a minute of CPU per simulated µs,
 so CI is far over its 30-minute aim: `.ci/run` on a clean clone took 84 minutes on 8 cores
 and ended in SIGNOFF OPEN, with the eff bench's longest run (tt) at 66 minutes and main's at
-47 minutes. The figures of that run equal the ones in the table above.
+47 minutes. The table gives that run's figures, except ls_flip at ss_cold and ff_hot, which
+come from the shifter note's runs: the row named no corners, so CI judged it at tt only, and
+it now names all three.
 
 ## Commands
 

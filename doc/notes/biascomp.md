@@ -144,24 +144,29 @@ ran with 50 fixed-seed mismatch samples at each corner, and the nominal rows wit
     signoff sim signoff/alpine_gather.toml trip --corner CORNER
     signoff sim signoff/alpine_gather.toml startup --corner CORNER
 
+The nominal rows and the trip rows come from those commands. The worst of 50 samples, the
+comparator's ready time over the samples and the bias start-up come from the CI run of a clean
+clone, which drew other mismatch values than a first run of the same rows outside CI (worst
+vh_err_mv 14.7, 20.8 and 11.0 mV, worst vl_err_mv 19.5, 21.3 and 18.2 mV).
+
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | vh_err_mv, nominal | 7.1 | 11.1 | 4.2 |
 | vl_err_mv, nominal | 11.4 | 13.2 | 10.0 |
-| vh_err_mv, worst of 50 samples | 14.7 | 20.8 | 11.0 |
-| vl_err_mv, worst of 50 samples | 19.5 | 21.3 | 18.2 |
+| vh_err_mv, worst of 50 samples | 15.3 | 20.5 | 12.1 |
+| vl_err_mv, worst of 50 samples | 19.9 | 21.7 | 18.5 |
 | wake_glitches, all 50 samples | 0 | 0 | 0 |
 | comp_ready_us, nominal | 4.8 | 7.6 | 3.1 |
-| comp_ready_us, worst of 50 samples | 6.8 | 11.5 | 4.1 |
+| comp_ready_us, worst of 50 samples | 6.0 | 9.9 | 3.7 |
 | i_bias_ua, ag_comp from VSC at 2.5 V, DUMP low | 0.128 | 0.083 | 0.193 |
 | trip_current_ratio | 1.0014 | 1.0021 | 1.0010 |
 | dump_rises in the creep | 1 | 1 | 1 |
 | t_start_us, VDD ramp | 0 | 0 | 0 |
-| t_start_us, PD release | 1.29 | 1.59 | 0.91 |
+| t_start_us, PD release | 1.31 | 1.59 | 0.90 |
 
 At tt the comparator takes 0.32 µW from VSC with DUMP low, against 0.70 µW for the earlier cut,
 and about 0.16 µW from VDD for its share of the bias (IB and the 25 nA of MB2). The vl_err_mv
-margin at ss_cold grew from 2.6 mV to 8.7 mV.
+margin at ss_cold grew from 2.6 mV to 8.3 mV.
 
 The bias figures below come from the earlier cut's runs and were not rerun with the present
 comparator, whose IB diode now sits on VDD. The bias core itself did not change.
