@@ -86,39 +86,13 @@ def stage_resistance(corner, frequency):
     return np.sqrt(max(r_out ** 2 - r_ssl ** 2, 0.0)), found["stage_pdrive"]
 
 
-COMPARATOR = """
-* comparator with its bias, VSC held inside the window, DUMP on a logic input
-Vsc vscs 0 {vsc_mid}
-Rsc vscs vsc 10
-Vdd vdd 0 {vdd}
-Vvh vhs 0 {vh}
-Rvh vhs vh 1k
-Vvl vls 0 {vl}
-Rvl vls vl 1k
-Vpd pds 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
-Rpd pds pd 1k
-Xbias vdd 0 vsc pd ibo ibc ag_bias
-Xcomp vsc vdd 0 vh vl ibc pd dump ag_comp
-Xload ibo ibo vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
-Xnext dumpb dump vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-Xnextn dumpb dump 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-.tran 5n 20u
-.control
-set num_threads=1
-option method=gear reltol=1e-4 rshunt=1e12
-run
-meas tran isc avg i(vsc) from=12u to=20u
-let pcomp = -isc*{vsc_mid}
-echo "comparator_pvsc = $&pcomp"
-.endc
-"""
-
-
 def comparator_power(corner):
-    """Power that ag_comp draws from VSC with DUMP low, VSC at the middle of the window."""
-    body = COMPARATOR.format(vsc_mid=(VH + VL) / 2, vdd=corner.vdd, vh=VH, vl=VL)
-    found = dict(figures(run_deck(corner, "eff_comp", body)))
-    return found["comparator_pvsc"]
+    """Power that ag_comp draws from VSC with DUMP low, from the trip bench's deck.
+
+    The trip deck holds VSC at 2.5 V, the middle of the window, while it takes i_bias_ua.
+    """
+    found = dict(figures(run_deck(corner, "eff_comp", deck_body(ROOT / "benches" / "trip.spice"))))
+    return found["i_bias_ua"] * 1e-6 * (VH + VL) / 2
 
 
 def predicted_uw(units, frequency, r_fsl, scale, drive_w, drive_f, comparator_w):
@@ -207,7 +181,8 @@ def full_run(corner, c, f, expected_uw, vsc0=VSC0, max_step="20n"):
     body = CORE.format(c=c, f=f, vpv=VPV, vdd=corner.vdd, vh=VH, vl=VL, load=LOAD_A,
                        codes=code_sources(c, f, corner.vdd), vsc0=vsc0, stop=stop, raw=raw,
                        options=OPTIONS, max_step=max_step)
-    run_deck(corner, f"eff_core_{c}_{f}", body, LEVELS)
+    # no time-out of its own: the bench's time-out bounds this run, which takes about an hour
+    run_deck(corner, f"eff_core_{c}_{f}", body, LEVELS, timeout=None)
     names = ["v(vsc)", "v(vpv)", "v(dump)", "i(vpv)", "i(vdd)", "i(vvh)", "i(vvl)",
              "i(vsca)", "i(vscd)"]
     waves = read_raw(raw, names)
