@@ -227,6 +227,15 @@ only through the transient fallback. All of them are now held while PD is high, 
 gives ag_nov the same PD as ag_core does. The bench seeds the held ring nodes with
 nodesets. It also seeded ag_nov's latch until PD became an input of that latch.
 
+**A dead time of −548 ns at ff_hot.** The deadtime bench's record begins 5 µs into the run,
+and at ff_hot it began inside a gap: ph1 had gone off before the record, and ph2 came on at
+5.006 µs. The measurement paired each turn-on edge with the nearest turn-off edge of the
+other phase, which here was the next cycle's, 548 ns later, and read an overlap. The gates
+themselves were clean (13 even cycles each). A turn-on edge now takes the last turn-off edge of
+a gate that is already off and the next one of a gate that is still on, and has no gap when
+the other phase went off before the record. A pytest case holds it, and the same run then
+reads 7.91 to 8.36 ns.
+
 ## Open points
 
 - The ratio margins are about 0.04 at both ends of the window, and no mismatch run has been
@@ -240,7 +249,8 @@ nodesets. It also seeded ag_nov's latch until PD became an input of that latch.
   on a node held high leaks about 0.7 nA there (a lone device at Vgs = 0 and 1.3 V), and
   there are up to 14 of them. A tie of 0.25 um length leaks half as much but loads the node
   more, so the bank would have to be refitted.
-- The deadtime, nov, wake, pd, eff and main decks, which all run ag_osc, have not been rerun
-  with this version.
+- The deadtime, wake, pd, eff and main benches ran with this version in the CI run of a clean
+  clone (schematic): dt_ns 8.98 to 9.44 at tt, 11.29 to 11.77 at ss_cold and 7.91 to 8.36 at
+  ff_hot, with the present shifter and ag_nov. The Results table still holds the older runs.
 - p_ls_drv_uw is dominated by the gate loads. The shifters and drivers add about 1.3 uW
   at the tt top code, or roughly 0.5 uW at 520 kHz.
