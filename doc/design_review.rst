@@ -150,4 +150,5 @@ test or run covers the fault and whether it exists in this tree.
      - medium
      - ag_core retimes the capacitance code on the rising edge of ph2 in seven flip-flops
        ahead of the static shifters.
-     - main bench steps c from 7 to 5 and counts code edges outside ph2 (exists, 0 at tt)
+     - main bench steps c from 7 to 5 and counts code edges outside ph2 (exists, 0 at every
+       corner in the CI run)
