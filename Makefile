@@ -8,9 +8,11 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/ag_*.tcl))
 CORNER ?= tt
 
-.PHONY: all setup netlist test pytest signoff sim ron perturb clean
+.PHONY: all setup netlist layout plots test pytest signoff sim ron perturb clean
 
 all: netlist
 
@@ -27,8 +29,20 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' $*.sch
 	@grep -qi '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
+# drawn cells: each script places kit devices and wires them, run from build/layout
+layout: $(LAYOUTS)
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 </dev/null
+	@test -s $@ -a -s build/layout/$*.gds || { echo "layout/$*.tcl wrote no $@ or GDS (see build/layout/$*.log)"; exit 1; }
+
+# layout pictures for the datasheet, from the GDS each script writes beside its .mag
+plots: layout
+	$(PYTHON_EXE) layout/plot.py $(notdir $(basename $(LAYOUTS)))
+
 # the whole test: measurement tests, then every sign-off configuration
-test: setup netlist
+test: setup netlist layout
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory signoff
 

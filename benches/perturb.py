@@ -19,8 +19,8 @@ from measure.waves import MeasureError  # noqa: E402
 
 LEVELS = [ROOT / "spice" / "ag_conv.spice", ROOT / "spice" / "ag_core.spice"]
 
-# (initial VSC shift in V, maximum step shift in ns); the first copy is the deck as it is
-SHIFTS = [(0.0, 0), (0.002, -1), (-0.003, -2), (0.004, -3)]
+# (initial VSC shift in V, maximum step shift in ns); the deck as it is runs in the benches
+SHIFTS = [(0.002, -1), (-0.003, -2), (0.004, -3)]
 
 
 def load_eff():
@@ -84,7 +84,8 @@ def main():
     decks = os.environ.get("PERTURB_DECKS", "eff main wake").split()
     jobs = int(os.environ.get("PERTURB_JOBS", "2"))
     code = tuple(int(x) for x in os.environ.get("PERTURB_EFF_CODE", "7,5").split(","))
-    work = [(deck, index, dv, dt) for deck in decks for index, (dv, dt) in enumerate(SHIFTS)]
+    work = [(deck, index, dv, dt) for deck in decks
+            for index, (dv, dt) in enumerate(SHIFTS, start=1)]
     with ThreadPoolExecutor(jobs) as pool:
         results = list(pool.map(lambda w: run_copy(corner, *w, code), work))
     reached = 0
