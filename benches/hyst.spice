@@ -30,6 +30,12 @@ CW1 dump 0 2f
 * A 1e14 ohm shunt on every node stops a few mismatch samples from ending with 'timestep too
 * small' as COMP rises at VH. It adds at most 26 fA to any node.
 .option method=gear reltol=1e-4 rshunt=1e14
+
+* In power-down the comparator's stage nodes are held by leakage alone. These starting values
+* (typical power-down levels) let the operating point converge by gmin stepping in every sample
+* instead of falling back to a transient one.
+.nodeset v(x2.t)=1.5 v(x2.p)=2.3 v(x2.a)=2.3 v(x2.q1)=2.3 v(x2.q2)=2.2 v(x2.fs)=1.8
++ v(x2.fr)=1.9 v(x2.cu)=2.3
 .tran 5n 55u
 
 .control

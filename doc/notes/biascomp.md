@@ -250,6 +250,15 @@ source, the boosts are switched by DUMP in the 1.2 V domain, and the IB diode mo
 (trip_current_ratio at most 1.0021). The rebuild also replaced the long boost tail of the entry
 above with MT2 at 8.8 µm x 4 µm under a DUMP switch.
 
+**Operating point in power-down.** In power-down NB is held at VSS, so the stage nodes T, P, A,
+Q1, Q2, FS, FR and CU are held by leakage alone. None of them is a latch (the reference choice
+is set by PDH through COMP, and DUMP by PD), but the operating point has to find their leakage
+balance. In the clean-clone CI run of 74ed202, one hyst sample of 150 (ss_cold, seed 37) reached its
+operating point only through ngspice's transient fallback, and one more through source stepping.
+The hyst deck now gives those nodes starting values at their typical power-down levels
+(.nodeset). Seed 37 at ss_cold then converged by gmin stepping, with the same thresholds
+(11.47 and 11.00 mV against 11.49 and 10.99 mV), run from that sample's deck with ngspice alone.
+
 ## Open points
 
 - The bias current moves by x0.66 at ss_cold and x1.48 at ff_hot (PTAT core, rppd and the output
