@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/ag_*.tcl))
 CORNER ?= tt
 
-.PHONY: all setup netlist layout plots test pytest signoff sim ron perturb clean
+.PHONY: all setup netlist layout plots test pytest signoff sim ron perturb crossings clean
 
 all: netlist
 
@@ -75,6 +75,28 @@ perturb: setup netlist
 	  'name = "perturb"' 'command = "python3 benches/perturb.py"' \
 	  'cell = [$(PERTURB_CELLS)]' 'minutes = 240' > build/dev/perturb.toml
 	signoff sim build/dev/perturb.toml perturb --corner $(CORNER) --samples 0
+
+# each block's shortest bench at the crossings of the specification's ranges, recorded outside CI
+CROSS_BENCHES ?= startup hyst trip ls osc ron
+CROSS_CORNERS ?= ss_cold_hi ff_hot_lo ff_hot_wcs ss_cold_bcs
+crossings: setup netlist
+	@mkdir -p build/dev/crossings
+	@printf '%s\n' 'include = "signoff/alpine_gather.toml"' 'name = "crossings"' '' \
+	  '[[corner]]' 'name = "ss_cold_hi"' 'process = "ss"' 'vdd = 1.3' 'temp = -20' \
+	  'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' 'params = {vsc = 2.4}' '' \
+	  '[[corner]]' 'name = "ff_hot_lo"' 'process = "ff"' 'vdd = 1.1' 'temp = 85' \
+	  'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' 'params = {vsc = 2.6}' '' \
+	  '[[corner]]' 'name = "ff_hot_wcs"' 'process = "ff"' 'vdd = 1.3' 'temp = 85' \
+	  'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' 'params = {vsc = 2.6}' '' \
+	  '[[corner]]' 'name = "ss_cold_bcs"' 'process = "ss"' 'vdd = 1.1' 'temp = -20' \
+	  'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' 'params = {vsc = 2.4}' > build/dev/crossings.toml
+	@for bench in $(CROSS_BENCHES); do \
+	  ( for corner in $(CROSS_CORNERS); do \
+	      signoff sim build/dev/crossings.toml $$bench --corner $$corner --samples 0 \
+	        > build/dev/crossings/$${bench}_$$corner.log 2>&1 || echo "$$bench $$corner: exit $$?"; \
+	      tail -n 3 build/dev/crossings/$${bench}_$$corner.log | head -n 1; \
+	    done ) & \
+	done; wait
 
 clean:
 	rm -rf build

@@ -269,7 +269,10 @@ The hyst deck now gives those nodes starting values at their typical power-down 
   Its average depends on the dump duty and has not been measured on its own in the whole core.
 - In the eff bench's run at tt (code (7, 5)), VH sources 89 nA while DUMP is low and 0.50 µA
   while it is high, and VL sinks the same current, so MSH and MSL conduct at the same time.
-  The power is small (0.02 µW net), but the references would have to sink current, and the
-  cause (how far the gate levels of MSH and MSL stay from VSC) has not been traced yet.
+  The power is small (0.02 µW net), but the references would have to sink current. With the
+  comparator alone (the trip bench's deck at tt, VSC swept 2.5, 2.65, 2.5 and 2.35 V with DUMP
+  low and high), VH and VL carry below 1 nA at every point, while COMP and O2 sit within 6 mV
+  of VSC or VSS. So the current in the whole core comes with the way the core moves VSC (the
+  packets at each phase edge and the dump itself), and it has not been traced further.
 - The wake checks with VSC steps ran without mismatch, outside signoff. The 50-sample runs cover
   only the hold at 2.5 V.

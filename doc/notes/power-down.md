@@ -1,0 +1,38 @@
+# Power-down current at fast and hot
+
+In power-down every block is held in a defined state: the oscillator stops low, ag_nov holds
+both phases low, the comparator holds DUMP low and its reference at VH, and the seven code
+flip-flops are held in reset through PDN. The remaining current is leakage. The pd bench
+measures it on the whole core, and at ff_hot (1.3 V, 85 °C) it reads 280 nA, 271 nA of it from
+VDD, against the 100 nA stretch row. At tt it is 43 nA and at ss_cold 6.5 nA.
+
+## Where the VDD current goes
+
+The blocks were split onto their own VDD sources in an operating-point deck at ff_hot with PD
+high (the ctrl bench's blocks plus the seven flip-flops, their PDN inverter and the seven code
+shifters, schematic netlists, ngspice alone).
+
+| part | VDD current at ff_hot |
+|---|---|
+| seven sg13g2_dfrbp_1 and the PDN inverter | 151 nA |
+| input stages of the eleven ag_ls (four phase, seven code) | 70.6 nA |
+| ag_osc | 27.5 nA |
+| ag_nov | 18.7 nA |
+| ag_comp (its 1.2 V part) | 1.6 nA |
+| ag_bias | 0.5 nA |
+| total | 269 nA |
+
+Nearly all of it is the leakage of the thin-oxide 0.13 µm logic devices. The flip-flops alone,
+at some 21 nA each, are over the stretch row. The analog blocks are below 2 nA.
+
+## What would meet the stretch row
+
+Removing the flip-flops' share still leaves 118 nA, so the row needs both of these:
+
+- The code register built from long-channel or thick-oxide devices, or held in latches with a
+  supply header that PD opens. A header alone would let CE0..CE6 float into the code shifters,
+  so their inputs would need a PD clamp as well.
+- The shifters' input inverters and the logic of ag_osc and ag_nov with longer channels. This
+  slows the edges that the dead-time row and ls_flip depend on, so it must be re-run against them.
+
+Neither change has been made. The row stays in signoff/pending with these figures.
