@@ -110,25 +110,3 @@ C {lab_pin.sym} 4180 0 0 0 {name=l59 lab=VSC}
 C {lab_pin.sym} 4220 0 0 0 {name=l60 lab=NW2}
 T {well selector: C2 top when it rises above VSC (DR5)} 4180 60 0 0 0.15 0.15 {}
 T {L = 0.45 um throughout; each switch near 0.3-0.4 kohm at the 0.9 V efficiency point, so R_out stays within 5% of R_SSL} 0 -150 0 0 0.25 0.25 {}
-C {capa.sym} 0 400 0 0 {name=CW1 m=1 value=20f}
-C {lab_pin.sym} 0 370 0 0 {name=lw0 lab=G1}
-C {lab_pin.sym} 0 430 0 0 {name=lw1 lab=VSS}
-C {capa.sym} 300 400 0 0 {name=CW2 m=1 value=8f}
-C {lab_pin.sym} 300 370 0 0 {name=lw2 lab=G1B}
-C {lab_pin.sym} 300 430 0 0 {name=lw3 lab=VSS}
-C {capa.sym} 600 400 0 0 {name=CW3 m=1 value=8f}
-C {lab_pin.sym} 600 370 0 0 {name=lw4 lab=G2}
-C {lab_pin.sym} 600 430 0 0 {name=lw5 lab=VSS}
-C {capa.sym} 900 400 0 0 {name=CW4 m=1 value=10f}
-C {lab_pin.sym} 900 370 0 0 {name=lw6 lab=G2B}
-C {lab_pin.sym} 900 430 0 0 {name=lw7 lab=VSS}
-C {capa.sym} 1200 400 0 0 {name=CW5 m=1 value=10f}
-C {lab_pin.sym} 1200 370 0 0 {name=lw8 lab=G3B}
-C {lab_pin.sym} 1200 430 0 0 {name=lw9 lab=VSS}
-C {capa.sym} 1500 400 0 0 {name=CW6 m=1 value=8f}
-C {lab_pin.sym} 1500 370 0 0 {name=lw10 lab=G4}
-C {lab_pin.sym} 1500 430 0 0 {name=lw11 lab=VSS}
-C {capa.sym} 1800 400 0 0 {name=CW7 m=1 value=10f}
-C {lab_pin.sym} 1800 370 0 0 {name=lw12 lab=G4B}
-C {lab_pin.sym} 1800 430 0 0 {name=lw13 lab=VSS}
-T {gate-net wire load estimates: G1 runs to four switches, the others to one or two} 0 480 0 0 0.2 0.2 {}
