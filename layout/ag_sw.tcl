@@ -3,8 +3,8 @@
 units microns
 snap internal
 drc off
-load ag_sw
-catch {cellname delete (UNNAMED)}
+# Start from an empty cell: a .mag left by an earlier run must not be loaded and drawn over.
+cellname rename (UNNAMED) ag_sw
 
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
