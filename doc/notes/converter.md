@@ -73,3 +73,37 @@ figures were read from that run's raw file outside the bench, from a run made wh
 still allowed a second whole-core run. The stage delivers 82% of what it takes from the cell in the
 whole core at tt (20.9 µW of 25.55 µW before drive and comparator, one DUMP period), against
 83.5% with ideal phases at 520 kHz.
+
+## Layout
+
+ag_sw is drawn by layout/ag_sw.tcl as one row of the fifteen sg13_hv devices (1908 µm²). The
+NMOS sit on a VSS substrate strip, the PMOS with bulk VSC share one nwell with a VSC tap strip,
+and MP3, MP7 and the selector (MWA, MWB) share a second nwell on NW2. Every source and drain
+column rises on Metal2 to its own Metal3 bus above the row (2 µm wide, five via2 cuts at each
+crossing), and the gate buses run on Metal3 below the row, so the gate inputs enter at the
+left and the power nets leave at the right. The shorter devices are lifted to the tap strip
+above them so that the thick-oxide marker of each group is one piece.
+
+The sign-off row (signoff/ag_sw.toml, bench benches/sw.spice) is the largest on-resistance of
+S1 to S5 and S8 at a 0.9 V cell, with a 400 Ω limit. The extraction holds capacitance only,
+so the figure equals the schematic's. By hand, the risers, vias and buses add about 10 Ω to a
+switch (under 20 Ω at the worst-case metal corner).
+
+| corner | r_cell_max (Ω) |
+|---|---|
+| tt | 332.7 |
+| ss_cold | 363.2 |
+| ff_hot | 332.8 |
+
+The seven gate-wire estimates (CW1 to CW7) were taken out of the schematic because an ideal
+capacitor fails LVS. The extracted wiring on the gate nets inside the cell is below them:
+
+| net | estimate (fF) | extracted (fF) |
+|---|---|---|
+| G1 | 20 | 5.9 |
+| G1B | 8 | 7.7 |
+| G2 | 8 | 3.9 |
+| G2B | 10 | 9.2 |
+| G3B | 10 | 7.1 |
+| G4 | 8 | 4.4 |
+| G4B | 10 | 6.6 |
