@@ -21,6 +21,15 @@ XD4B VSCD VSS L4B G4B ag_drv
 * power switches
 XSW VPV VSC VSS NW2 C1T C1B C2T C2B G1 G1B G2 G2B G3B G4 G4B ag_sw
 
+* gate wires from the drivers to ag_sw, estimated until this level is drawn
+CW1 G1 VSS 20f
+CW2 G1B VSS 8f
+CW3 G2 VSS 8f
+CW4 G2B VSS 10f
+CW5 G3B VSS 10f
+CW6 G4 VSS 8f
+CW7 G4B VSS 10f
+
 * banks: C1 switched on its bottom node, C2 on its top node (Metal5 plates there)
 XB1 C1T C1B VSS VSC E0 E1 E2 E3 E4 E5 E6 EB0 EB1 EB2 EB3 EB4 EB5 EB6 ag_capbank
 XB2 C2B C2T VSS NW2 E0 E1 E2 E3 E4 E5 E6 EB0 EB1 EB2 EB3 EB4 EB5 EB6 ag_capbank
