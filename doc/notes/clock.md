@@ -83,6 +83,30 @@ width of the other two, so the third series device adds little to the rising edg
 | PH2_3X | phase 2, RSEL = 0, PD low |
 | PH2_2X | phase 2, RSEL = 1, PD low |
 
+### Layout
+
+ag_nov is drawn by layout/ag_nov.tcl (60.1 x 11.7 um, 702 um2): one PMOS row over one NMOS
+row in 26 columns, each PMOS above the NMOS that shares its gate, VDD and VSS on Metal1 rails
+over tap strips. The two delay halves (latch NOR, MPFB/MNFB, MPDL/MNDL) are mirror images about
+the middle of the cell, and CDL1 and CDL2 sit over the long-channel columns, their top plates
+(dl1, dl2) taken down to Metal5 islands and their bottom plates strapped to VSS. Its own
+configuration (signoff/ag_nov.toml) holds the shortest dead time at the cell's outputs, each
+loaded by an ag_ls input inverter, to at least 7 ns: the core's dead_time row asks 3 ns at the
+switch gates, and the shifters and drivers add up to 2 ns of skew.
+
+| corner | schematic, PH1 to PH2 / PH2 to PH1 | extracted, PH1 to PH2 / PH2 to PH1 |
+|---|---|---|
+| tt | 8.99 / 8.92 ns | 13.60 / 12.30 ns |
+| ss_cold | 11.30 / 11.21 ns | 17.75 / 16.08 ns |
+| ff_hot | 7.93 / 7.88 ns | 11.82 / 10.64 ns |
+
+These come from the nov_dt bench (signoff run of that configuration for the extracted layout,
+capacitance only, and signoff sim --schematic for the schematic). The wiring adds 6 to 13 fF
+to the dl and FB nodes, which lengthens the dead time by 35 to 45%. The two halves do not match
+yet: FB1 carries about 13 fF of wiring against 10 fF on FB2, because the two feedback tracks
+cross and sit on different tracks, and the extracted PH1-to-PH2 gap is 1.1 to 1.7 ns longer.
+The core's deadtime bench still reads the schematic.
+
 ## Level shifter (ag_ls) and driver (ag_drv)
 
 ag_ls is a cross-coupled shifter whose hv NMOS pull-downs have their gates at VDD and are
