@@ -2,6 +2,7 @@
 """eff bench: power conversion efficiency at a 0.9 V cell, ratio 3x and 20 uW out."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -13,7 +14,6 @@ from measure.spice import Corner, SimulationError, deck_body, figures, run_deck 
 from measure.waves import MeasureError, efficiency, read_raw, window_mean  # noqa: E402
 
 VPV = 0.9
-UNIT_C = 20e-12
 LEVELS = [ROOT / "spice" / "ag_conv.spice", ROOT / "spice" / "ag_core.spice"]
 TARGET_UW = 20.0
 WINDOW_UW = (19.0, 21.0)
@@ -66,24 +66,38 @@ echo "stage_pdrive = $&pdrive"
 """
 
 
-def stage_resistance(corner, frequency):
-    """Fast-switching-limit resistance and gate-drive power of the stage, full bank, VSC at 2.5 V.
-
-    The measured R_out is split as R_out^2 = R_SSL^2 + R_FSL^2, so that it can be carried to
-    the other frequencies: R_SSL goes as 1/(C f), R_FSL (switches and wiring) stays.
-    """
+def stage_resistance(corner, frequency, name):
+    """R_out of the stage and its gate-drive power, full bank, VSC held at 2.5 V."""
     period = 1 / frequency
     dead = 10e-9
     body = STAGE.format(vpv=VPV, vsc_mid=2.5, vdd=corner.vdd, dead=dead,
                         half_dead=period / 2 + dead, width=period / 2 - 2 * dead,
                         period=period, start=20 * period, stop=40 * period)
-    found = dict(figures(run_deck(corner, "eff_stage", body, LEVELS)))
+    found = dict(figures(run_deck(corner, name, body, LEVELS)))
     current = found["stage_iout"]
     if current <= 0:
         raise SimulationError(f"stage delivers no current ({current:g} A)")
-    r_out = (3 * VPV - 2.5) / current
-    r_ssl = 2 / (8 * UNIT_C * frequency)
-    return np.sqrt(max(r_out ** 2 - r_ssl ** 2, 0.0)), found["stage_pdrive"]
+    return (3 * VPV - 2.5) / current, found["stage_pdrive"]
+
+
+def stage_fit(corner, f_low, f_high):
+    """Bank capacitance and fast-switching-limit resistance from R_out at two frequencies.
+
+    R_out^2 = R_SSL^2 + R_FSL^2 with R_SSL = 2 / (C f). Fitting C as well as R_FSL keeps the
+    capacitor corner (0.9 and 1.1 times the MIM value) and the charge the bank loses to its
+    plates out of R_FSL, which otherwise read 6 to 21 kohm from ss_cold to ff_hot.
+    Returns (bank capacitance, R_FSL, drive power at f_low).
+    """
+    with ThreadPoolExecutor(2) as pool:
+        low = pool.submit(stage_resistance, corner, f_low, "eff_stage_low")
+        high = pool.submit(stage_resistance, corner, f_high, "eff_stage_high")
+        (r_low, drive_w), (r_high, _) = low.result(), high.result()
+    k2 = (r_low ** 2 - r_high ** 2) / (f_low ** -2 - f_high ** -2)
+    if k2 <= 0:
+        raise SimulationError(f"stage R_out does not fall with frequency ({r_low:.0f} ohm at "
+                              f"{f_low / 1e3:.0f} kHz, {r_high:.0f} ohm at {f_high / 1e3:.0f} kHz)")
+    r_fsl = np.sqrt(max(r_high ** 2 - k2 / f_high ** 2, 0.0))
+    return 2 / np.sqrt(k2), r_fsl, drive_w
 
 
 def comparator_power(corner):
@@ -95,12 +109,18 @@ def comparator_power(corner):
     return found["i_bias_ua"] * 1e-6 * (VH + VL) / 2
 
 
-def predicted_uw(units, frequency, r_fsl, scale, drive_w, drive_f, comparator_w):
-    """Load power: P = VSC (3 VPV - VSC) / R_out less drive and comparator, R_out from SSL and FSL."""
-    r_ssl = 2 / (units * UNIT_C * frequency)
+def predicted_uw(units, frequency, bank, r_fsl, scale, drive_w, drive_f, comparator_w):
+    """Load power from the stage model, less drive and comparator power.
+
+    Between dumps Cbuff charges from VL to VH through the stage's Thevenin source (3 VPV
+    behind R_out), so the mean power over a charge is Cbuff (VH^2 - VL^2) / 2 over
+    R_out Cbuff ln((3 VPV - VL) / (3 VPV - VH)). At VPV 0.9 V that is 9% below the power at
+    the middle of the window.
+    """
+    r_ssl = 2 / (units / 8 * bank * frequency)
     r_out = scale * np.hypot(r_ssl, r_fsl)
-    vsc = (VH + VL) / 2
-    return (vsc * (3 * VPV - vsc) / r_out - drive_w * frequency / drive_f - comparator_w) * 1e6
+    charge = (VH ** 2 - VL ** 2) / 2 / (r_out * np.log((3 * VPV - VL) / (3 * VPV - VH)))
+    return (charge - drive_w * frequency / drive_f - comparator_w) * 1e6
 
 
 CORE = """
@@ -225,18 +245,20 @@ def full_run(corner, c, f, expected_uw, vsc0=VSC0, max_step="20n"):
 
 def main():
     corner = Corner()
-    table = oscillator_table(corner)
-    f_ref = min(table, key=lambda hz: abs(hz - 520e3))
-    r_fsl, drive_w = stage_resistance(corner, f_ref)
-    comparator_w = comparator_power(corner)
+    with ThreadPoolExecutor(2) as pool:
+        comparator = pool.submit(comparator_power, corner)
+        table = oscillator_table(corner)
+        f_ref = min(table, key=lambda hz: abs(hz - 520e3))
+        bank, r_fsl, drive_w = stage_fit(corner, f_ref, table[-1])
+        comparator_w = comparator.result()
     scale = 1.0
     print("oscillator table (kHz): " + " ".join(f"{hz / 1e3:.1f}" for hz in table))
+    print(f"stage_bank_pf = {bank * 1e12:.2f}")
     print(f"stage_r_fsl_kohm = {r_fsl / 1e3:.3f}")
     print(f"comparator_uw = {comparator_w * 1e6:.4f}")
 
-    # The block runs predict more than the whole core delivers (19.8 against 19.3 uW at tt),
-    # so when no code is predicted to reach the window the bench fails without a whole-core run.
-    reach = max(predicted_uw(c + 1, frequency, r_fsl, scale, drive_w, f_ref, comparator_w)
+    # when no code is predicted to reach the window the bench fails without a whole-core run
+    reach = max(predicted_uw(c + 1, frequency, bank, r_fsl, scale, drive_w, f_ref, comparator_w)
                 for frequency in table for c in range(8))
     print(f"pout_max_predicted_uw = {reach:.4f}")
     if reach < WINDOW_UW[0]:
@@ -252,9 +274,12 @@ def main():
             for c in range(8):
                 if (c, f) in tried:
                     continue
-                guess = predicted_uw(c + 1, frequency, r_fsl, scale, drive_w, f_ref, comparator_w)
-                # inside the window the lowest frequency wins: drive power goes with f
-                inside = WINDOW_UW[0] + 0.3 <= guess <= WINDOW_UW[1] - 0.3
+                guess = predicted_uw(c + 1, frequency, bank, r_fsl, scale, drive_w, f_ref,
+                                     comparator_w)
+                # Inside the window the lowest frequency wins, since drive power goes with f.
+                # The stage model came within 0.3% of the whole core at tt and ss_cold, so a
+                # 1% margin is kept at each edge of the window.
+                inside = WINDOW_UW[0] + 0.2 <= guess <= WINDOW_UW[1] - 0.2
                 candidates.append((not inside, f if inside else abs(guess - TARGET_UW), -c, c, f, guess))
         if not candidates:
             break

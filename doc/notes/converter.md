@@ -54,23 +54,42 @@ the drive power from VSC was 1.36 uW at 520 kHz.
 
 The eff bench runs ag_core with VPV held at 0.9 V, ratio 3x and Cbuff from 2.63 V, and takes
 the efficiency over one DUMP period. It picks the code from block runs: the oscillator table,
-the stage alone at the code-4 frequency (VSC held at 2.5 V, full bank), and the comparator
-alone. The stage's measured R_out is split as R_out² = R_SSL² + R_FSL², so that it can be
-carried to the other frequencies, and the predicted load power is VSC·(3·VPV − VSC)/R_out
-less the drive power (scaled with frequency) and the comparator's power. Within 19 to
-21 µW the lowest frequency wins, because the drive power grows with it.
+the stage alone at two frequencies (the code nearest 520 kHz and the top code, VSC held at
+2.5 V, full bank), and the comparator alone. The stage's R_out is fitted as
+R_out² = R_SSL² + R_FSL² with R_SSL = 2/(C·f), so both the bank capacitance C and R_FSL come
+from the runs. Between dumps Cbuff charges from VL to VH through the stage's Thevenin source
+(3·VPV behind R_out), so the predicted load power is Cbuff·(VH² − VL²)/2 over
+R_out·Cbuff·ln((3·VPV − VL)/(3·VPV − VH)), less the drive power (scaled with frequency) and
+the comparator's power. Within 19.2 to 20.8 µW the lowest frequency wins, because the drive
+power grows with it.
 
-| corner | R_FSL (kΩ) | code | predicted (µW) | whole core (µW) | efficiency |
-|---|---|---|---|---|---|
-| tt | 14.2 | (7, 5), 670 kHz | 19.83 | 19.33 | 72.2% |
-| ss_cold | 5.96 | (6, 6), 633 kHz | 20.12 | 17.85 | 74.9% |
-| ff_hot | 20.8 | none: (7, 7), 1.8 MHz, predicted at most 18.97 µW | | | |
+The first version of the bench took C as eight nominal 20 pF units and the power at the middle
+of the window. Its R_FSL then read 5.95, 14.2 and 20.8 kΩ at ss_cold, tt and ff_hot, because
+the bank's capacitance corner (1.1 and 0.9 times at wcs and bcs) and the charge the bank loses
+to its plates landed in R_FSL. It predicted 13% too much at ss_cold and no code in the window at
+ff_hot. The two-frequency fit gives these figures (stage runs with the schematic netlists of
+the clean-clone CI run of 74ed202, made outside the bench with its own functions):
 
-The prediction was 2.6% high at tt and 13% high at ss_cold, where the cause is not known yet,
-and the block runs put no code above 18.97 µW at ff_hot, where R_FSL is 20.8 kΩ. The bench
-makes one whole-core run, so at ss_cold it ends without a code in the window. The ss_cold
-figures were read from that run's raw file outside the bench, from a run made while the bench
-still allowed a second whole-core run. The stage delivers 82% of what it takes from the cell in the
+| corner | R_out at f_low / f_high (kΩ) | bank C (pF) | R_FSL (kΩ) |
+|---|---|---|---|
+| tt | 29.75 at 478 kHz / 13.05 at 1305 kHz | 145.7 | 7.72 |
+| ss_cold | 28.36 at 451 kHz / 15.62 at 893 kHz | 161.8 | 7.23 |
+| ff_hot | 33.17 at 483 kHz / 12.28 at 1799 kHz | 129.3 | 8.77 |
+
+The fitted C is 0.91 of the nominal bank at every corner, times the corner factor. With these
+figures the new predictor gives 19.27 µW at tt for code (7, 5), where the whole core gave
+19.33 µW, and 17.88 µW at ss_cold for (6, 6), where the whole core gave 17.85 µW. The first
+version had predicted 19.83 and 20.12 µW. At ff_hot it puts (6, 5) at 943 kHz in the window
+(19.43 µW predicted), where the first version found no code.
+
+| corner | code | predicted (µW) | whole core (µW) | efficiency |
+|---|---|---|---|---|
+| tt | (7, 5), 670 kHz | 19.27 | 19.33 | 72.2% |
+| ss_cold | (6, 6), 633 kHz, the first version's choice | 17.88 | 17.85 | 74.9% |
+
+The whole-core figures are from the eff bench of the CI run of 74ed202 (schematic). The new
+predictor picks (7, 6) at ss_cold (20.34 µW) and (6, 5) at ff_hot, and no whole-core run has
+been made at those codes yet. The stage delivers 82% of what it takes from the cell in the
 whole core at tt (20.9 µW of 25.55 µW before drive and comparator, one DUMP period), against
 83.5% with ideal phases at 520 kHz.
 
