@@ -142,8 +142,9 @@ test or run covers the fault and whether it exists in this tree.
      - medium
      - The hyst bench prints vh_err_mv and vl_err_mv as magnitudes. tr_err_pct will be a
        magnitude too.
-     - hyst bench (exists); a measurement test with errors of both signs is not written,
-       because the trip point is taken in the deck (listed)
+     - hyst bench (exists); tests/test_hyst.py runs the deck's own measurement on synthetic
+       VSC and DUMP waveforms with trips 12 to 25 mV above and below VH and VL, and with a
+       trip moved twice as far (exists)
    * - S6
      - No block could keep c_en changing only during ph2: the search runs on CLK, and a step
        from c 7 to 5 can land in ph1.
