@@ -74,10 +74,4 @@ C {lab_pin.sym} 620 170 0 0 {name=l45 lab=OUT}
 C {lab_pin.sym} 620 230 0 0 {name=l46 lab=VSS}
 C {lab_pin.sym} 580 200 0 0 {name=l47 lab=OUTB}
 C {lab_pin.sym} 620 200 0 0 {name=l48 lab=VSS}
-C {capa.sym} 800 200 0 0 {name=CWX m=1 value=0.5f}
-C {lab_pin.sym} 800 170 0 0 {name=l49 lab=X}
-C {lab_pin.sym} 800 230 0 0 {name=l50 lab=VSS}
-C {capa.sym} 1000 200 0 0 {name=CWY m=1 value=0.5f}
-C {lab_pin.sym} 1000 170 0 0 {name=l51 lab=Y}
-C {lab_pin.sym} 1000 230 0 0 {name=l52 lab=VSS}
-T {wire load estimates of the cross-coupled nets} 780 260 0 0 0.2 0.2 {}
+T {the wire loads of X and Y come from the extracted layout} 780 260 0 0 0.2 0.2 {}
