@@ -2,6 +2,9 @@
 
 snap internal
 units internal
+
+# Start from an empty cell: load would read the ag_drv.mag of an earlier run.
+file delete -force ag_drv.mag
 load ag_drv -silent
 cellname delete (UNNAMED)
 

@@ -2,6 +2,9 @@
 
 snap internal
 units internal
+
+# Start from an empty cell: load would read the ag_ls.mag of an earlier run.
+file delete -force ag_ls.mag
 load ag_ls -silent
 cellname delete (UNNAMED)
 
