@@ -34,6 +34,7 @@ layout: $(LAYOUTS)
 
 build/layout/%.mag: layout/%.tcl
 	@mkdir -p build/layout
+	@rm -f build/layout/$*.mag build/layout/$*.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 </dev/null
 	@test -s $@ -a -s build/layout/$*.gds || { echo "layout/$*.tcl wrote no $@ or GDS (see build/layout/$*.log)"; exit 1; }
 

@@ -28,7 +28,10 @@ Cgp gp 0 100f
 
 * A 1e12 ohm shunt on every node, as in the converter decks. Without it one ss_cold mismatch
 * sample in 50 stopped with 'timestep too small' at a flip on the slow ramp.
-.option method=gear reltol=1e-4 rshunt=1e12
+* Newton tolerances ten times tighter than ngspice's: with the defaults a few mismatch samples
+* stopped with "timestep too small" at the flip on the slow ramp (ff_hot seed 32, and with
+* trtol 0.3 ss_cold seeds 6, 10 and 22, all on the drawn shifter), and these carry them through
+.option method=gear reltol=1e-4 rshunt=1e12 vntol=1e-7 abstol=1e-13
 .tran 1n 97.5u 0 10n
 
 .control
