@@ -118,9 +118,10 @@ turned on by the slow edge of its shifter and turned off by the fast one. The sh
 own asymmetry adds to the dead time instead of eating into it, and OUT and OUTB differ by a
 single inverter delay.
 
-ag_drv is two hv inverters, 0.3/0.6 um and 0.8/1.8 um (NMOS/PMOS, L = 0.45 um). That is
-enough for 10 to 90 percent edges of about 2 ns into 0.15 pF, and keeps the driver's own
-capacitance small next to the gate it drives.
+ag_drv is two hv inverters, 0.3/0.6 um and 0.8/1.8 um (NMOS/PMOS, L = 0.45 um). Into the
+G1 gates of ag_sw (32 um of hv gate and the wire estimate) its slower 10 to 90 percent edge
+is 1.1 to 1.3 ns at the three corners (the drv bench, shifter note), and the driver's own
+capacitance stays small next to the gate it drives.
 
 ## Results
 

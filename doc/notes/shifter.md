@@ -36,7 +36,8 @@ Driving the sources instead of the gates has three effects that we rely on.
 Nothing conducts in either steady state. With IN high, INB is at 0 V and MN1 holds X low,
 while IND is at VDD, so MN2 has no gate drive and Y sits at VSC. Every internal node is held
 by an on device in both states, which matters for the simulator (see below). Against the
-first cut the cell gains the second inverter and two 0.5 fF wire load estimates on X and Y.
+first cut the cell gains the second inverter. The schematic carried 0.5 fF wire-load estimates
+on X and Y until the cell was drawn, and the extracted layout now gives their wiring.
 
 ## Figures
 
@@ -152,6 +153,29 @@ The ctrl bench carries the four phase shifters' VDD side. With this shifter
 the same deck with the first cut swapped in. The 0.09 uW more from VDD pays for the second
 inverter and for lifting the rising node, at the top oscillator code (1.3 MHz). The row
 allows 4 uW.
+
+## Layout
+
+ag_ls is drawn by layout/ag_ls.tcl (92.9 µm²) and ag_drv by layout/ag_drv.tcl (28.4 µm²).
+In ag_ls the cross-coupled PMOS pair, the two pull-downs and the two output inverters are
+each placed as mirror images, and X and Y are routed alike. Extraction (capacitance only)
+gives 1.8 fF of wiring on X and 2.4 fF on Y, 1.0 fF of it between the two. Each cell has
+its own configuration:
+
+| configuration | row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| signoff/ag_ls.toml, ls bench on the drawn ag_ls and ag_drv, worst of 50 samples | ls_flip ≤ 75% of VDD | 53.1 | 61.4 | 53.9 |
+| signoff/ag_drv.toml, drv bench into the G1 gates of ag_sw | drv_edge ≤ 3 ns | 1.156 | 1.259 | 1.105 |
+
+The drv bench feeds ag_drv from a copy of the shifter's output stage and loads it with the
+four hv NMOS on G1 (32 µm of gate) and ag_sw's 20 fF wire estimate. On the schematic it gave
+1.158, 1.261 and 1.108 ns. The figures come from the full signoff run of each configuration
+(extracted layout).
+
+On the drawn shifter the slow ramp of the ls bench stopped one mismatch sample of 150 with
+"timestep too small" at the flip (ff_hot, seed 32), and with trtol 0.3 three others (ss_cold,
+seeds 6, 10 and 22). With Newton tolerances ten times tighter than ngspice's
+(vntol 1e-7, abstol 1e-13) all four reached their end, so the ls deck carries them.
 
 ## Design failures met
 
