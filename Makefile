@@ -47,11 +47,20 @@ test: setup netlist layout
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory signoff
 
+# every configuration at once, each into its own log, printed in turn; the drawn cells'
+# configurations are short and run beside the long whole-core benches
 signoff:
-	@status=0; for config in $(CONFIGS); do \
+	@mkdir -p build/ci; rm -f build/ci/*.rc; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  ( signoff run $$config > build/ci/$$name.log 2>&1; echo $$? > build/ci/$$name.rc ) & \
+	done; \
+	while [ $$(ls build/ci/*.rc 2>/dev/null | wc -l) -lt $(words $(CONFIGS)) ]; do \
+	  sleep 300; echo "signoff: $$(ls build/ci/*.rc 2>/dev/null | wc -l) of $(words $(CONFIGS)) configurations done"; \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/ci/$$name.log; \
+	  test "$$(cat build/ci/$$name.rc 2>/dev/null)" = 0 || status=1; \
 	  $(PYTHON) measure/bench_times.py build/signoff/$$name; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
