@@ -83,7 +83,9 @@ def main():
     corner = Corner()
     decks = os.environ.get("PERTURB_DECKS", "eff main wake").split()
     jobs = int(os.environ.get("PERTURB_JOBS", "2"))
-    code = tuple(int(x) for x in os.environ.get("PERTURB_EFF_CODE", "7,5").split(","))
+    # the codes the eff bench picks at each corner
+    picked = {"tt": "7,5", "ss_cold": "7,6", "ff_hot": "6,5"}.get(corner.name, "7,5")
+    code = tuple(int(x) for x in os.environ.get("PERTURB_EFF_CODE", picked).split(","))
     work = [(deck, index, dv, dt) for deck in decks
             for index, (dv, dt) in enumerate(SHIFTS, start=1)]
     with ThreadPoolExecutor(jobs) as pool:
