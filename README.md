@@ -23,11 +23,11 @@ Access, vol. 10, 2022), Sections II and III.
 
 | cell | view | contents |
 |---|---|---|
-| ag_sw | xschem | the nine 2x/3x power switches (sg13_hv), transmission gates on VPV-level nodes, well selector for C2's top node |
+| ag_sw | xschem, drawn | the nine 2x/3x power switches (sg13_hv), transmission gates on VPV-level nodes, well selector for C2's top node |
 | ag_capbank | xschem | eight 20 pF cap_cmim units, seven switched by transmission gates, Metal5 plate capacitance on the switched side |
-| ag_ls | xschem | cross-coupled level shifter, 1.2 V to VSC, both polarities |
-| ag_drv | xschem | two-stage VSC-domain gate driver |
-| ag_nov | xschem | non-overlap generator with ratio gating and power-down |
+| ag_ls | xschem, drawn | cross-coupled level shifter, 1.2 V to VSC, both polarities |
+| ag_drv | xschem, drawn | two-stage VSC-domain gate driver |
+| ag_nov | xschem, drawn | non-overlap generator with ratio gating and power-down |
 | ag_osc | xschem | current-starved ring, 3-bit code decoded to seven unequal capacitors (×1.39 period steps) |
 | ag_comp | xschem | continuous-time comparator on VSC with a self-switched VH/VL reference |
 | ag_bias | xschem | beta multiplier on rppd with start-up and power-down |
@@ -37,6 +37,21 @@ Access, vol. 10, 2022), Sections II and III.
 | ag_model | SystemVerilog | real-number environment: bench cell, packet-by-packet converter, Cbuff, comparator, load |
 
 ag_top (ag_core with the synthesised search) comes with the model and the flow.
+
+The four drawn cells are Magic Tcl scripts in layout/ (`make layout`), each placing kit
+devices and wiring them itself. Each has a configuration of its own, of kind analog, that
+runs the kit's DRC, LVS against the xschem netlist, a capacitance-only extraction and one row
+on the extracted cell at the three corners (full `signoff run` of each configuration):
+
+| cell | area | configuration and row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| ag_sw | 1908 µm² | signoff/ag_sw.toml, largest cell-side on-resistance ≤ 400 Ω | 332.7 | 363.2 | 332.8 |
+| ag_ls | 92.9 µm² | signoff/ag_ls.toml, ls_flip ≤ 75% of VDD, worst of 50 samples | 53.1 | 61.4 | 53.9 |
+| ag_drv | 28.4 µm² | signoff/ag_drv.toml, slower edge into G1 ≤ 3 ns | 1.156 | 1.259 | 1.105 |
+| ag_nov | 702 µm² | signoff/ag_nov.toml, shortest dead time at its outputs ≥ 7 ns | 12.30 | 16.08 | 10.64 |
+
+signoff/alpine_gather.toml still simulates the schematics of these cells, so the whole-core
+rows below do not yet read the extracted core. Pictures of the layouts are in doc/plots.
 
 ## Pins of ag_core
 
@@ -131,6 +146,9 @@ everything that failed is listed in signoff/pending.
 | `make test` | set-up, netlists, the measurement tests (pytest), then `signoff run` on every configuration in signoff/, each bench's wall time and the pending list; `.ci/run` calls it |
 | `make ron` | switch on-resistance over the cell range (DR6), recorded outside CI |
 | `make perturb CORNER=tt` | perturbed copies of the whole-core decks (initial VSC moved by a few mV, maximum step by 1 to 3 ns), which must all reach their end; recorded outside CI |
+| `make layout` | the drawn cells from their Magic scripts, into build/layout |
+| `make plots` | the layout pictures in doc/plots, with KLayout's Python module ($PYTHON_EXE) |
+| `make crossings` | each block's shortest bench at four crossing corners (doc/crossings.md), recorded outside CI |
 
 Set-up installs the Python packages of requirements.txt. Raw files are read with spicelib,
 a maintained reader of SPICE raw files, rather than with a parser of our own. The kit is
@@ -146,6 +164,7 @@ on the path.
 | rtl/, model/, tb/ | the search, the real-number model and their testbenches |
 | benches/ | ngspice decks and bench scripts, one per row, and the bench cell |
 | measure/ | measurement code used by the bench scripts |
-| tests/ | pytest; tests/cases holds inputs written here |
-| signoff/ | locked limits, the configuration and the pending list |
+| tests/ | pytest; tests/cases holds inputs written here, tests/faults the planted faults |
+| layout/ | one Magic script a drawn cell, and the picture script |
+| signoff/ | locked limits, the configurations and the pending list |
 | doc/ | design review, design notes, plots |
