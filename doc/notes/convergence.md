@@ -90,8 +90,31 @@ breakpoints: the release at 1 µs and the power-down 1 µs into the dump. The th
 at or just before those edges, and with PD from a PWL source (power-down at a fixed 10.5 µs, which the deck
 checks falls inside the dump) every corner ran to its end.
 
-Four perturbed copies of the eff deck at tt (`make perturb`, code (6, 5)) were started and
-ended after about an hour, before any reached its end, to free the cores for the corner runs.
-Their logs were not kept, so they show nothing either way. No perturbed
-copy has run to its end yet, so the robustness at ss_cold and ff_hot and under perturbation
-still rests on the base decks alone.
+## Perturbed copies
+
+`make perturb CORNER=...` runs three copies of each whole-core deck with the initial VSC moved
+by +2, −3 and +4 mV and the maximum step cut by 1, 2 and 3 ns, three at a time. The copies
+below ran at commit 78f0a77 (schematic netlists), sharing the eight cores with up to eight other
+runs, and were read from their raw files with the eff bench's own analysis.
+
+| deck | corner | copy 1 (+2 mV, −1 ns) | copy 2 (−3 mV, −2 ns) | copy 3 (+4 mV, −3 ns) |
+|---|---|---|---|---|
+| eff, code (7, 5) | tt | end, 72.06%, 19.22 µW | end, 72.19%, 19.30 µW | end, 70.81%, 19.14 µW |
+| eff, code (6, 6) | ss_cold | end, 71.75%, 17.29 µW | end, 72.89%, 17.65 µW | end, 74.55%, 17.73 µW |
+| eff, code (7, 7) | ff_hot | end, 64.41%, 33.32 µW | end, 64.55%, 33.39 µW | still running when CI was started |
+| main | tt, ss_cold | stopped after about 40 min to free the cores | | |
+| main | ff_hot | stopped after a few minutes to free the cores for CI | | |
+| wake | every corner | stopped at its start or not started | | |
+
+Every copy that was let run reached its end, so the eff deck holds under these perturbations
+at tt and ss_cold, and in two copies of three at ff_hot. The main and wake copies were stopped or never started for lack of
+machine time, so they show nothing either way, and the main and wake decks still rest on
+their base runs at each corner. The ss_cold and ff_hot copies ran at the codes that the
+first version of the eff bench picked. The present bench picks (7, 6) at ss_cold and (6, 5)
+at ff_hot, and `make perturb` now takes those codes.
+
+The efficiency of the copies moves by 1.4 points at tt and 2.8 points at ss_cold, against
+72.2% and 74.9% for the base decks. The copies differ only by a few mV at the start and in
+the step limit, so this is the spread of a one-period figure, most likely the whole ph2
+packets of DR3. An average over several DUMP periods would narrow it at about an hour of CPU
+a period.
