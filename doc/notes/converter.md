@@ -79,17 +79,19 @@ the clean-clone CI run of 74ed202, made outside the bench with its own functions
 The fitted C is 0.91 of the nominal bank at every corner, times the corner factor. With these
 figures the new predictor gives 19.27 µW at tt for code (7, 5), where the whole core gave
 19.33 µW, and 17.88 µW at ss_cold for (6, 6), where the whole core gave 17.85 µW. The first
-version had predicted 19.83 and 20.12 µW. At ff_hot it puts (6, 5) at 943 kHz in the window
-(19.43 µW predicted), where the first version found no code.
+version had predicted 19.83 and 20.12 µW. At ff_hot the present bench predicts 33.22 µW for
+the top code (7, 7), and two perturbed copies of the eff deck at that code gave 33.32 and
+33.39 µW (convergence note). It puts (6, 5) at 943 kHz in the window (19.75 µW predicted),
+where the first version found no code.
 
 | corner | code | predicted (µW) | whole core (µW) | efficiency |
 |---|---|---|---|---|
 | tt | (7, 5), 670 kHz | 19.27 | 19.33 | 72.2% |
 | ss_cold | (6, 6), 633 kHz, the first version's choice | 17.88 | 17.85 | 74.9% |
 
-The whole-core figures are from the eff bench of the CI run of 74ed202 (schematic). The new
-predictor picks (7, 6) at ss_cold (20.34 µW) and (6, 5) at ff_hot, and no whole-core run has
-been made at those codes yet. The stage delivers 82% of what it takes from the cell in the
+The whole-core figures are from the eff bench of the CI run of 74ed202 (schematic). The
+present bench picks (7, 6) at ss_cold (20.55 µW predicted) and (6, 5) at ff_hot (19.75 µW).
+Their whole-core figures are those of the CI run in the README. The stage delivers 82% of what it takes from the cell in the
 whole core at tt (20.9 µW of 25.55 µW before drive and comparator, one DUMP period), against
 83.5% with ideal phases at 520 kHz.
 
