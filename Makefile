@@ -32,7 +32,7 @@ build/netlist/%.spice: xschem/%.sch
 # drawn cells: each script places kit devices and wires them, run from build/layout
 layout: $(LAYOUTS)
 
-build/layout/%.mag: layout/%.tcl
+build/layout/%.mag: layout/%.tcl layout/common.tcl
 	@mkdir -p build/layout
 	@rm -f build/layout/$*.mag build/layout/$*.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 </dev/null
