@@ -101,16 +101,16 @@ runs, and were read from their raw files with the eff bench's own analysis.
 |---|---|---|---|---|
 | eff, code (7, 5) | tt | end, 72.06%, 19.22 µW | end, 72.19%, 19.30 µW | end, 70.81%, 19.14 µW |
 | eff, code (6, 6) | ss_cold | end, 71.75%, 17.29 µW | end, 72.89%, 17.65 µW | end, 74.55%, 17.73 µW |
-| eff, code (7, 7) | ff_hot | end, 64.41%, 33.32 µW | end, 64.55%, 33.39 µW | still running when CI was started |
+| eff, code (7, 7) | ff_hot | end, 64.41%, 33.32 µW | end, 64.55%, 33.39 µW | stopped before its end to free the cores for CI |
 | main | tt, ss_cold | stopped after about 40 min to free the cores | | |
 | main | ff_hot | stopped after a few minutes to free the cores for CI | | |
 | wake | every corner | stopped at its start or not started | | |
 
-Every copy that was let run reached its end, so the eff deck holds under these perturbations
-at tt and ss_cold, and in two copies of three at ff_hot. The main and wake copies were stopped or never started for lack of
-machine time, so they show nothing either way, and the main and wake decks still rest on
-their base runs at each corner. The ss_cold and ff_hot copies ran at the codes that the
-first version of the eff bench picked. The present bench picks (7, 6) at ss_cold and (6, 5)
+No copy stopped with "timestep too small". Eight eff copies reached their end (three at tt and
+ss_cold, two at ff_hot), and the third ff_hot copy was stopped before its end to free the cores for CI. The main and
+wake copies were stopped or never started for lack of machine time, so they show nothing either way, and the main and wake decks still rest on
+their base runs at each corner. The ss_cold copies ran at the code that the first version
+of the eff bench picked, and the ff_hot copies at the top code. The present bench picks (7, 6) at ss_cold and (6, 5)
 at ff_hot, and `make perturb` now takes those codes.
 
 The efficiency of the copies moves by 1.4 points at tt and 2.8 points at ss_cold, against
