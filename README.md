@@ -70,69 +70,63 @@ rows below do not yet read the extracted core. Pictures of the layouts are in do
 
 ## Results
 
-Every figure below comes from the schematic netlists, with no layout extracted yet, from runs
-of one bench at one corner (`signoff sim signoff/alpine_gather.toml BENCH --corner CORNER`,
-50 fixed-seed mismatch samples where a row has them). The design notes in doc/notes name
-the runs behind each block's figures, and CI repeats them all. Rows marked open are listed
-in signoff/pending with their reason. wake_up at ss_cold and ff_hot is read from the edge
-times that a run printed before the figure was narrowed to the first ph1 edge.
+Every figure below comes from the schematic netlists (the drawn cells are not yet read in
+place) and from the CI run of a clean clone at commit 765264f (`signoff run
+signoff/alpine_gather.toml`, 50 fixed-seed mismatch samples where a row has them). The design
+notes in doc/notes name the runs behind each block's figures. Rows marked open are listed in
+signoff/pending with their reason.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| efficiency_typ, eff bench | ≥ 70% | 72.2 at (7, 5), 19.33 µW | | | met |
-| efficiency_corners, eff bench | ≥ 58% | 72.2 | no code in the window: (6, 6) gave 17.85 µW at 74.9% | no code reaches 19 µW | open |
-| vsc_window_low, vsc_window_high | 2.37 to 2.63 V | 2.388, 2.598 | no figure | no run | open |
+| efficiency_typ, eff bench | ≥ 70% | 72.3 at (7, 5), 19.38 µW | | | met |
+| efficiency_corners, eff bench | ≥ 58% | 72.3 | 73.4 at (7, 6), 20.00 µW | 64.2 at (6, 5), 19.66 µW | met |
+| vsc_window_low, vsc_window_high | 2.37 to 2.63 V | 2.388, 2.598 | 2.387, 2.598 | 2.391, 2.596 | met |
 | vh_threshold, worst of 50 samples | ≤ 30 mV | 15.3 | 20.5 | 12.1 | met |
 | vl_threshold, worst of 50 samples | ≤ 30 mV | 19.9 | 21.7 | 18.5 | met |
-| dead_time | 3 to 30 ns | 8.98 to 9.43 | 11.2 to 11.7 | 7.91 to 8.36 | met |
+| dead_time | 3 to 30 ns | 8.95 to 9.40 | 11.25 to 11.73 | 7.88 to 8.34 | met |
 | wake_up | ≤ 20 µs | 0.27, 0.27 | 0.33, 0.33 | 0.21, 0.21 | met |
-| control_power, oscillator at code 7 | ≤ 4 µW | 1.61 | | | met |
+| control_power, oscillator at code 7 | ≤ 4 µW | 1.60 (1.35 at the 20 µW code, control-power note) | | | met |
 | bias_startup, VDD ramp and PD release | ≤ 20 µs | 0, 1.31 | 0, 1.59 | 0, 0.90 | met |
 | main_dumps, code_in_ph2 (own rows) | ≥ 3, 0 | 3, 0 | 3, 0 | 3, 0 | met |
 | trip_current (own row) | ≤ 1.05 | 1.0014 | 1.0021 | 1.0010 | met |
 | osc_ratio_low, osc_ratio_high (own rows, DR4) | 1.34 to 1.45 | 1.379 to 1.406 | 1.380 to 1.411 | 1.376 to 1.400 | met |
-| ls_flip, worst of 50 samples (own row) | ≤ 75% of VDD | 53.4 | 61.6 | 53.8 | met |
+| ls_flip, worst of 50 samples (own row) | ≤ 75% of VDD | 53.4 | 60.7 | 53.8 | met |
 | logic_bench, logic_reset (Icarus) | 0 | 0, 0 | | | met |
 | tracking, model_tr, tr_monotonic | | not built | | | open |
 | flow_setup, flow_hold, flow_violations | | not built | | | open |
-| pd_current (stretch, at 85 °C) | ≤ 100 nA | 43 | 6.5 | 280 (220 with the earlier comparator) | missed at ff_hot |
-| efficiency_stretch (stretch) | ≥ 80% | 72.2 | | | missed |
+| pd_current (stretch, at 85 °C) | ≤ 100 nA | 43 | 6.5 | 280, 151 nA of it the code flip-flops (power-down note) | missed at ff_hot |
+| efficiency_stretch (stretch) | ≥ 80% | 72.3 | | | missed |
 
 The efficiency is taken over one whole DUMP period, from one falling edge of DUMP to the
 next, with VPV held at 0.9 V, ratio 3x and the code that the eff bench picks from block runs
 so that the load takes 19 to 21 µW. At tt that code is (7, 5), the whole bank at 670 kHz:
 
-| power, one DUMP period at tt (59.4 µs) | µW |
+| power, one DUMP period at tt (59.3 µs) | µW |
 |---|---|
-| from the cell (VPV) | 25.55 |
+| from the cell (VPV) | 25.57 |
 | from VDD (bias, oscillator, generator, shifters' low side, code logic) | 1.21 |
 | from VH and VL together | 0.02 |
-| delivered to the load and Cbuff | 19.33 |
-| gate drive from VSC (shifters and drivers) | 1.22 |
+| delivered to the load and Cbuff | 19.38 |
+| gate drive from VSC (shifters and drivers) | 1.21 |
 | comparator from VSC | 0.39 |
-| lost in the stage (charge sharing, switches, plates) | 4.60 |
+| lost in the stage (charge sharing, switches, plates) | 4.59 |
 
 The figure moves with the start of the run and the edges of the window, most likely because
-the charge arrives in whole ph2 packets, about 40 in a period (DR3). The same code from Cbuff at 2.59 V instead of 2.63 V,
-outside the bench, gave 70.5% from one falling edge of DUMP to the next and 71.9% from one
-rising edge to the next; the bench's own run gives 72.1% from rising edge to rising edge.
+the charge arrives in whole ph2 packets, about 40 in a period (DR3). Three perturbed copies of
+the tt deck (initial VSC moved by a few mV, maximum step by 1 to 3 ns) gave 72.06, 72.19 and
+70.81%, and three at ss_cold 71.75 to 74.55% (convergence note).
 
-At ff_hot no code reaches 19 µW at a 0.9 V cell. The block runs put the stage's
-fast-switching-limit resistance at 20.8 kΩ at 85 °C (14.2 kΩ at tt), so even the top code
-(7, 7) at 1.8 MHz is predicted at 18.97 µW after its drive power, and the eff bench stops
-there without a whole-core run. At ss_cold the block runs predicted 20.12 µW for (6, 6) and
-the whole core gave 17.85 µW, so the bench's one whole-core run fell outside the window. These
-are the first open points of the corners work.
+The eff bench picks the code from block runs: it fits the bank's capacitance and the stage's
+fast-switching-limit resistance from stage runs at two frequencies, and averages the power
+over Cbuff's charge from VL to VH (converter note). Its predictions came within 0.5% of the
+whole core at tt (19.29 against 19.38 µW) and 3% at ss_cold (20.57 against 20.00 µW). At ff_hot it predicted 19.78 µW for (6, 5) at 943 kHz, and the whole core gave 19.66 µW at 64.2%.
 
 The whole-core benches (eff, main, wake) run with a tighter truncation-error control,
 `option method=gear reltol=1e-4 trtol=0.3`, because with ngspice's default a Newton
 iteration at a fast oscillator edge that is no breakpoint can end in NaN and stop the run
 (doc/notes/convergence.md). A whole-core run costs about a minute of CPU per simulated µs,
-so CI is far over its 30-minute aim: `.ci/run` on a clean clone took 84 minutes on 8 cores
-and ended in SIGNOFF OPEN, with the eff bench's longest run (tt) at 66 minutes and main's at
-47 minutes. The table gives that run's figures, except ls_flip at ss_cold and ff_hot, which
-come from the shifter note's runs: the row named no corners, so CI judged it at tt only, and
-it now names all three.
+so CI is far over its 30-minute aim: `.ci/run` on a clean clone took 115 minutes on 8
+cores and ended in SIGNOFF OPEN for alpine_gather and SIGNOFF PASS for each drawn cell, with the eff bench's run at ff_hot the longest.
 
 ## Commands
 

@@ -258,6 +258,11 @@ operating point only through ngspice's transient fallback, and one more through 
 The hyst deck now gives those nodes starting values at their typical power-down levels
 (.nodeset). Seed 37 at ss_cold then converged by gmin stepping, with the same thresholds
 (11.47 and 11.00 mV against 11.49 and 10.99 mV), run from that sample's deck with ngspice alone.
+In the clean-clone CI run of 765264f, though, seed 17 at ss_cold fell back to the transient
+operating point instead (and seed 42 at ff_hot needed source stepping), so the starting
+values move the problem rather than remove it. A defined state needs the circuit to hold
+these nodes in power-down, for example T pulled to VSS with the input followers held low,
+which has not been designed yet.
 
 ## Open points
 
