@@ -110,8 +110,10 @@ No copy stopped with "timestep too small". Eight eff copies reached their end (t
 ss_cold, two at ff_hot), and the third ff_hot copy was stopped before its end to free the cores for CI. The main and
 wake copies were stopped or never started for lack of machine time, so they show nothing either way, and the main and wake decks still rest on
 their base runs at each corner. The ss_cold copies ran at the code that the first version
-of the eff bench picked, and the ff_hot copies at the top code. The present bench picks (7, 6) at ss_cold and (6, 5)
-at ff_hot, and `make perturb` now takes those codes.
+of the eff bench picked, and the ff_hot copies at the top code. The present bench picks (7, 6)
+at ss_cold and (6, 5) at ff_hot, and `make perturb` now takes those codes. The base decks at
+those codes reached their end in the clean-clone CI run of 765264f (85 minutes for the eff
+bench at ff_hot, block runs included), but no perturbed copy of them has run yet.
 
 The efficiency of the copies moves by 1.4 points at tt and 2.8 points at ss_cold, against
 72.2% and 74.9% for the base decks. The copies differ only by a few mV at the start and in
