@@ -19,18 +19,19 @@ benches is judged against its own limit. The logs land in build/dev/crossings/.
 
 Schematic netlists, nominal devices (no mismatch), from `make crossings`. startup, hyst, ls
 and ron ran at commit fd5b287. trip, osc and hyst at ss_cold_bcs ran later at commit 765264f,
-beside the CI run, at a low priority.
+beside and after the CI run, at a low priority. The crossing runs read schematics; the drawn
+cells have not been run at these corners.
 
 | bench (block) | row | ss_cold_hi | ff_hot_lo | ff_hot_wcs | ss_cold_bcs |
 |---|---|---|---|---|---|
 | startup (ag_bias) | bias_startup ≤ 20 µs | 1.48 | 0.61 | 1.20 | 1.41 |
 | hyst (ag_comp, ag_bias) | vh / vl_threshold ≤ 30 mV | 9.5 / 12.3 | 4.8 / 10.5 | 5.8 / 10.9 | 8.8 / 12.1 |
 | trip (ag_comp) | trip_current ≤ 1.05 | 1.0018 | 1.0011 | 1.0012 | 1.0017 |
-| osc (ag_osc) | osc_ratio 1.34 to 1.45 | 1.380 to 1.410 | 1.377 to 1.400 | OSC_WCS | OSC_BCS |
+| osc (ag_osc) | osc_ratio 1.34 to 1.45 | 1.380 to 1.410 | 1.377 to 1.400 | 1.379 to 1.408 | 1.378 to 1.403 |
 | ls (ag_ls) | ls_flip ≤ 75% of VDD | 51.8 | 51.9 | 52.6 | 58.9 |
 | ron (ag_sw, ag_capbank) | none | recorded | recorded | recorded | recorded |
 
-Every row that was run is met. The ls runs used the ls deck before it took the tighter Newton
+Every row is met at every crossing corner. The ls runs used the ls deck before it took the tighter Newton
 tolerances, and the shifter still carried its 0.5 fF wire estimates on X and Y. The top
 oscillator code runs at 868 kHz at ss_cold_hi and 1.96 MHz at ff_hot_lo (893 kHz and 1.80 MHz
 at the sign-off corners).
