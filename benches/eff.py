@@ -277,8 +277,8 @@ def main():
                 guess = predicted_uw(c + 1, frequency, bank, r_fsl, scale, drive_w, f_ref,
                                      comparator_w)
                 # Inside the window the lowest frequency wins, since drive power goes with f.
-                # The stage model came within 0.3% of the whole core at tt and ss_cold, so a
-                # 1% margin is kept at each edge of the window.
+                # The stage model came within 0.5% of the whole core at tt and ff_hot and 3%
+                # at ss_cold; a 1% margin is kept at each edge of the window.
                 inside = WINDOW_UW[0] + 0.2 <= guess <= WINDOW_UW[1] - 0.2
                 candidates.append((not inside, f if inside else abs(guess - TARGET_UW), -c, c, f, guess))
         if not candidates:
