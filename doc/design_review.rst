@@ -153,3 +153,42 @@ test or run covers the fault and whether it exists in this tree.
        ahead of the static shifters.
      - main bench steps c from 7 to 5 and counts code edges outside ph2 (exists, 0 at every
        corner in the CI run)
+
+Repairs after the first landing
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Repair
+     - State
+     - Run that covers it
+   * - 1, whole-core transient
+     - trtol 0.3 in every whole-core deck (convergence note)
+     - eff, main and wake at every corner in CI; perturbed eff copies, 3 of 3 at tt and
+       ss_cold, 2 at ff_hot; main and wake copies not yet run to their end
+   * - 2, ag_ls flip margin
+     - fixed (shifter note)
+     - ls bench, ls_flip with 50 samples at every corner, schematic and drawn cell
+   * - 3, ag_comp near its trip point
+     - fixed (comparator note)
+     - trip bench, trip_current at every corner
+   * - 4, ag_osc deselected plates
+     - fixed (clock note)
+     - osc bench ratios at every corner
+   * - 5, nodes leaving their rails
+     - open
+     - DR5 stress run, not built (signoff/pending)
+   * - 6, operating points
+     - pd, osc and the others converge by gmin stepping; hyst still falls back in one
+       sample of 150 (comparator note)
+     - hyst bench in CI
+   * - 7, control power
+     - 1.35 µW at the 20 µW code (control-power note)
+     - ctrl deck split by block, outside CI
+   * - 8, power-down current
+     - open: the code flip-flops leak 151 nA at ff_hot (power-down note)
+     - pd bench in CI
+   * - 9, simulation cost
+     - open: CI takes 115 minutes on 8 cores
+     - CI's bench wall times
