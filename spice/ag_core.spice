@@ -11,17 +11,19 @@ XCOMP VSCA VDD VSS VH VL IBC PD DUMP ag_comp
 XOSC VDD VSS IBO PD F0 F1 F2 CK ag_osc
 XNOV VDD VSS CK RSEL PD PH1 PH2 PH2_3X PH2_2X ag_nov
 
-* capacitance code retimed on the rising edge of ph2, so a bank unit never
-* changes while the banks are being charged in parallel (DR5); PD clears the
-* retimed code, so every latch of the core has a defined power-down state
+* capacitance code held in latches that are transparent while ph2 is high, so a
+* bank unit never changes while the banks are being charged in parallel (DR5); PD
+* clears the held code, so every latch of the core has a defined power-down state.
+* Latches rather than flip-flops, because the code is static between search steps
+* and a flip-flop's clock tree is evaluated at every time point of a transient.
 XPDN PDN PD VDD VSS sg13g2_inv_1
-XR0 CE0 CN0 PH2 C0 PDN VDD VSS sg13g2_dfrbp_1
-XR1 CE1 CN1 PH2 C1 PDN VDD VSS sg13g2_dfrbp_1
-XR2 CE2 CN2 PH2 C2 PDN VDD VSS sg13g2_dfrbp_1
-XR3 CE3 CN3 PH2 C3 PDN VDD VSS sg13g2_dfrbp_1
-XR4 CE4 CN4 PH2 C4 PDN VDD VSS sg13g2_dfrbp_1
-XR5 CE5 CN5 PH2 C5 PDN VDD VSS sg13g2_dfrbp_1
-XR6 CE6 CN6 PH2 C6 PDN VDD VSS sg13g2_dfrbp_1
+XR0 CE0 C0 PH2 PDN VDD VSS sg13g2_dlhrq_1
+XR1 CE1 C1 PH2 PDN VDD VSS sg13g2_dlhrq_1
+XR2 CE2 C2 PH2 PDN VDD VSS sg13g2_dlhrq_1
+XR3 CE3 C3 PH2 PDN VDD VSS sg13g2_dlhrq_1
+XR4 CE4 C4 PH2 PDN VDD VSS sg13g2_dlhrq_1
+XR5 CE5 C5 PH2 PDN VDD VSS sg13g2_dlhrq_1
+XR6 CE6 C6 PH2 PDN VDD VSS sg13g2_dlhrq_1
 
 * power stage
 XCONV VPV VSC VSCD VDD VSS PH1 PH2 PH2_3X PH2_2X CE0 CE1 CE2 CE3 CE4 CE5 CE6 ag_conv
