@@ -9,19 +9,29 @@ RPD pd_src pd 1k
 
 X1 vdd 0 vsc pd ibosc ibcomp ag_bias
 
-* the diode loads that ag_osc and ag_comp present
-XLOSC ibosc ibosc vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
-XLCOMP ibcomp ibcomp vdd vdd sg13_lv_pmos w=4u l=2u ng=8 m=1
+* the diode loads that ag_osc and ag_comp present, each read through a 0 V source
+XLOSC losc losc vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
+VLOSC losc ibosc 0
+XLCOMP lcomp lcomp vdd vdd sg13_lv_pmos w=4u l=2u ng=8 m=1
+VLCOMP lcomp ibcomp 0
+
+* Floor of a running bias: Ut ln 8 across a copy of R1, at the corner's resistor and
+* temperature. The core carries n Ut ln 8 / R1 with n above 1, and each output runs above
+* the core current, so a settled output below this has not started.
+BFLOOR floor_src 0 v = ln(8) * 1.380649e-23 * (temper + 273.15) / 1.602176634e-19
+VFLOOR floor_src floor_ref 0
+XRFLOOR floor_ref 0 0 rppd w=0.5e-6 l=80e-6 m=1 b=19
 
 .option method=gear reltol=1e-4
 .tran 20n 240u
 
 .control
 set num_threads=1
-save vdd pd @n.xlosc.nsg13_lv_pmos[ids] @n.xlcomp.nsg13_lv_pmos[ids]
+save vdd pd i(vlosc) i(vlcomp) i(vfloor)
 run
-let iosc = abs(@n.xlosc.nsg13_lv_pmos[ids])
-let icomp = abs(@n.xlcomp.nsg13_lv_pmos[ids])
+let iosc = i(vlosc)
+let icomp = i(vlcomp)
+let i_floor = mean(i(vfloor))
 
 * final values, just before power-down and at the end
 let before_pd = (time gt 148u) * (time lt 149u)
@@ -31,10 +41,13 @@ let icomp_on = mean(icomp * before_pd) / mean(before_pd)
 let iosc_end = mean(iosc * at_end) / mean(at_end)
 let icomp_end = mean(icomp * at_end) / mean(at_end)
 
-* last time either current sits outside 10% of its final value
-let outside = (abs(iosc / iosc_on - 1) gt 0.1) + (abs(icomp / icomp_on - 1) gt 0.1)
+* Not started: either current more than 10% from its final value, or below the floor. A
+* current that settles below the floor is never started, so its time runs to the record's end.
+let outside = (abs(iosc - iosc_on) gt 0.1 * iosc_on) + (abs(icomp - icomp_on) gt 0.1 * icomp_on)
+let outside = outside + (iosc lt i_floor) + (icomp lt i_floor)
 let late_ramp = vecmax(time * (outside gt 0) * (time lt 149u))
-let outside = (abs(iosc / iosc_end - 1) gt 0.1) + (abs(icomp / icomp_end - 1) gt 0.1)
+let outside = (abs(iosc - iosc_end) gt 0.1 * iosc_end) + (abs(icomp - icomp_end) gt 0.1 * icomp_end)
+let outside = outside + (iosc lt i_floor) + (icomp lt i_floor)
 let late_release = vecmax(time * (outside gt 0) * (time gt 200u))
 
 * the ramp counts from VDD at 90%, the release from the PD edge
@@ -45,5 +58,16 @@ end
 let t_release_us = (late_release - 200u) * 1e6
 echo "t_start_us = $&t_ramp_us"
 echo "t_start_us = $&t_release_us"
+
+let i_floor_na = i_floor * 1e9
+let iosc_ramp_na = iosc_on * 1e9
+let icomp_ramp_na = icomp_on * 1e9
+let iosc_release_na = iosc_end * 1e9
+let icomp_release_na = icomp_end * 1e9
+echo "i_floor_na = $&i_floor_na"
+echo "iosc_ramp_na = $&iosc_ramp_na"
+echo "icomp_ramp_na = $&icomp_ramp_na"
+echo "iosc_release_na = $&iosc_release_na"
+echo "icomp_release_na = $&icomp_release_na"
 .endc
 .end

@@ -129,10 +129,11 @@ rises in the creep (`dump_rises`), which shows chatter at the trip as a count ab
 `benches/startup.spice` loads IB_OSC with the lv PMOS diode of ag_osc (0.3 µm x 0.5 µm) and
 IB_COMP with a copy of ag_comp's MB1 (an lv PMOS, 4 µm x 2 µm in eight fingers, on VDD), and the
 hyst and trip benches use the same oscillator load. VDD ramps from 0 to {vdd} in 100 µs and PD is
-high from 150 µs to 200 µs. Started means both output currents within 10% of their final value.
-For the ramp, the time counts from VDD at 90% of its final value and is printed as 0 when the
-currents are already there. With this core they are, because the bias runs from about 0.6 V and
-follows VDD.
+high from 150 µs to 200 µs. Both loads are read through 0 V sources in series with them.
+Started means both output currents within 10% of their final value and not below a floor
+taken from the bias's own equation (see the start-up judgement below). For the ramp, the time
+counts from VDD at 90% of its final value and is printed as 0 when the currents are already
+there. With this core they are, because the bias runs from about 0.6 V and follows VDD.
 
 ## Results
 
@@ -176,6 +177,58 @@ comparator, whose IB diode now sits on VDD. The bias core itself did not change.
 | IB_OSC (nA) | 99.6 | 65.7 | 147.6 |
 | IB_COMP (nA) | 99.9 | 66.0 | 148.0 |
 | bias core from VDD (nA) | 167 | 121 | 253 |
+
+## Start-up judgement
+
+The startup bench first called the bias started once both output currents stayed within 10%
+of their own final values. A bias that never starts settles too, at its leakage, so that test
+passed a dead bias. We checked this with a copy of the ag_bias netlist in which MN3's gate is
+tied to VDD, so NG is held low while PD is low. Its outputs settle at 0.61 nA at tt, and the
+earlier deck still printed t_start_us of 0 and 1.91 µs, a pass.
+
+In weak inversion the core carries n·Ut·ln 8 / R1, with n above 1, and the outputs run above
+the core current. Ut·ln 8 / R1 is therefore the least current a running bias can deliver, and
+the deck now uses it as a floor. A behavioural source gives Ut·ln 8 from the simulator's
+temperature and applies it across a copy of R1 (the same rppd, 0.5 µm by 80 µm with 19
+bends), so the floor follows the corner's sheet resistance and the temperature. A current
+counts as started only while it is within 10% of its final value and at or above the floor.
+One that settles below the floor never starts, and its time runs to the end of the record,
+59 µs after the ramp and 40 µs after the release, which is far over the 20 µs limit. The bench
+also prints the floor (i_floor_na) and the final currents after the ramp and after the
+release (iosc_ramp_na, icomp_ramp_na, iosc_release_na, icomp_release_na).
+
+The present bias, schematic, from `signoff sim signoff/alpine_gather.toml startup --corner
+CORNER --samples 0`:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| floor, Ut·ln 8 / R1 (nA) | 65.6 | 50.7 | 86.0 |
+| IB_OSC after the ramp and after the release (nA) | 99.6 | 65.7 | 147.7 |
+| IB_COMP after the ramp and after the release (nA) | 99.6 | 65.8 | 147.7 |
+| t_start_us, VDD ramp | 0 | 0 | 0 |
+| t_start_us, PD release | 1.29 | 1.57 | 0.88 |
+
+The outputs sit 1.52, 1.30 and 1.72 times above the floor. The release times are about 0.02 µs
+shorter than the earlier 1.31, 1.59 and 0.90 µs because the 0 V sources read each load's
+terminal current, capacitive current included, where the earlier deck read the channel
+current (the deck with the 0 V sources and no floor gives the same 1.29 µs at tt).
+
+The held-off copy, run through the same command with a configuration that points at that
+netlist, now misses the row at every corner:
+
+| held-off copy | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| outputs (nA) | 0.61 | 0.017 to 0.018 | 12.7 |
+| t_start_us, new deck (ramp, release) | 59.0, 40.0 | 59.0, 40.0 | 59.0, 40.0 |
+| t_start_us, earlier deck (ramp, release) | 0, 1.91 | 14.7, 23.5 | 0, 0.04 |
+
+The earlier deck missed at ss_cold only because the 17 pA outputs were still drifting by more
+than 10%. In a copy of the netlist without the kick device MP4, the core still started, but
+took 4.90 µs after the release at tt instead of 1.29 µs.
+
+The tests run the deck's own .control block on synthetic currents: a good start with an
+overshoot, a dead bias on either load, a start that settles at 30 µs, currents settled at 0.8
+and 1.2 times the floor, a reversed current, and the slower of the two loads in both orders.
 
 ## Design failures met
 
