@@ -33,26 +33,14 @@ Xl2 vdd vls 0 ph2 l2 l2b ag_ls
 Xl3 vdd vls 0 ph23 l3 l3b ag_ls
 Xl4 vdd vls 0 ph22 l4 l4b ag_ls
 
-.tran 2n 60u 0 5n
+* ctrl_post.py averages 16 CLK periods (0.77 us each at tt) from the first rising edge after 8 us
+.tran 2n 22u 0 5n
 .control
 set num_threads=1
 * trtol 0.3 carries the run through the CLK edge, which has no breakpoint
 option method=gear reltol=1e-4 rshunt=1e12 trtol=0.3
-save v(vdd) v(vsc) v(vh) v(vl) v(ck) v(dump) i(vdd) i(vsc) i(vvh) i(vvl)
+save v(vdd) v(vsc) v(vhs) v(vlsrc) v(ck) v(dump) i(vdd) i(vsc) i(vvh) i(vvl)
 run
-meas tran idd avg i(vdd) from=20u to=60u
-meas tran isc avg i(vsc) from=20u to=60u
-meas tran ivh avg i(vvh) from=20u to=60u
-meas tran ivl avg i(vvl) from=20u to=60u
-meas tran dump_max max v(dump) from=20u to=60u
-let vddv = mean(v(vdd))
-let vscv = mean(v(vsc))
-let p_vdd_uw = -idd*vddv*1e6
-let p_vsc_uw = -isc*vscv*1e6
-let p_ctrl_uw = p_vdd_uw + p_vsc_uw - (ivh*2.6 + ivl*2.4)*1e6
-echo "p_ctrl_uw = $&p_ctrl_uw"
-echo "p_vdd_uw = $&p_vdd_uw"
-echo "p_vsc_uw = $&p_vsc_uw"
-echo "dump_max_v = $&dump_max"
+write ctrl.raw v(vdd) v(vsc) v(vhs) v(vlsrc) v(ck) v(dump) i(vdd) i(vsc) i(vvh) i(vvl)
 .endc
 .end
