@@ -86,21 +86,36 @@ def window_mean(time, values, start, stop):
     return np.trapezoid(sampled, grid) / (stop - start)
 
 
-def efficiency(time, dump, level, load_power, supply_powers, periods=2, direction=+1):
+def efficiency(time, dump, level, load_power, supply_powers, periods=2, direction=+1,
+               phase=None):
     """Delivered over drawn power across the last whole DUMP periods.
 
     load_power is the instantaneous power into the load; supply_powers maps each supply
     to the instantaneous power it delivers. The periods run between DUMP edges of the
-    given direction (+1 rising, -1 falling). Returns (efficiency, P_load, {supply: P},
-    (start, stop)). Fewer than periods + 1 such edges is an error.
+    given direction (+1 rising, -1 falling). With phase = (values, level), each end of the
+    window moves on to the first rising crossing of that trace after its DUMP edge, so
+    both ends fall at the same converter phase. A supply whose mean power is negative
+    (a reference that sinks what another sources) counts as zero, never as a credit.
+    Returns (efficiency, P_load, {supply: P}, (start, stop)). Fewer than periods + 1 such
+    edges, or an edge with no phase edge after it, is an error.
     """
     edges = crossings(time, dump, level, direction)
     if len(edges) < periods + 1:
         kind = "rising" if direction > 0 else "falling"
         raise MeasureError(f"{len(edges)} DUMP {kind} edges, {periods + 1} needed")
     start, stop = edges[-periods - 1], edges[-1]
+    if phase is not None:
+        phase_edges = crossings(time, phase[0], phase[1], +1)
+        aligned = []
+        for edge in (start, stop):
+            later = phase_edges[phase_edges > edge]
+            if not len(later):
+                raise MeasureError(f"no phase edge after the DUMP edge at {edge:g} s")
+            aligned.append(later[0])
+        start, stop = aligned
     p_load = window_mean(time, load_power, start, stop)
-    drawn = {name: window_mean(time, power, start, stop) for name, power in supply_powers.items()}
+    drawn = {name: max(window_mean(time, power, start, stop), 0.0)
+             for name, power in supply_powers.items()}
     total = sum(drawn.values())
     if total <= 0:
         raise MeasureError("supplies deliver no power")

@@ -195,3 +195,62 @@ def test_dead_time_gate_that_never_switches_fails():
     on_n = _gate(TIME, [1.010e-6], [1.9e-6])
     with pytest.raises(MeasureError, match="never switches"):
         dead_times(TIME, [(flat, True)], [(on_n, True)], 1.25)
+
+
+# efficiency window at one converter phase
+
+def _phased_record(fall_phases):
+    """DUMP falls at the given fractions of a 1 us switching period; the cell delivers a
+    2 uJ-per-period packet as a 100 ns pulse right after each phase rise."""
+    time = np.linspace(0, 60e-6, 600001)
+    period = 1e-6
+    ph2 = np.where((time % period) < period / 2, 1.2, 0.0)
+    supply = np.where((time % period) < 100e-9, 20.0, 0.0)
+    falls = [5e-6 + fall_phases[0] * period, 45e-6 + fall_phases[1] * period]
+    dump = np.zeros_like(time)
+    for fall in falls:
+        dump[(time > fall - 4e-6) & (time < fall)] = 1.2
+    return time, dump, ph2, supply
+
+
+def test_efficiency_window_at_one_phase():
+    # falls at different phases; the window runs from the first ph2 rise after each, so it
+    # holds exactly 40 whole periods whatever the falls' phases
+    for fall_phases in ((0.2, 0.7), (0.7, 0.2)):
+        time, dump, ph2, supply = _phased_record(fall_phases)
+        _, _, drawn, (start, stop) = efficiency(time, dump, 0.6, np.zeros_like(time),
+                                                {"vpv": supply}, periods=1, direction=-1,
+                                                phase=(ph2, 0.6))
+        assert start == pytest.approx(6e-6, abs=1e-9)
+        assert stop == pytest.approx(46e-6, abs=1e-9)
+        assert drawn["vpv"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_efficiency_window_between_falls_depends_on_phase():
+    # the same record without alignment takes part of a packet, so the mean moves
+    time, dump, ph2, supply = _phased_record((0.9, 0.1))
+    _, _, drawn, _ = efficiency(time, dump, 0.6, np.zeros_like(time), {"vpv": supply},
+                                periods=1, direction=-1)
+    assert abs(drawn["vpv"] - 2.0) > 0.02
+
+
+def test_efficiency_needs_a_phase_edge_after_the_last_fall():
+    time, dump, ph2, supply = _phased_record((0.2, 0.7))
+    ph2[time > 45e-6] = 0.0
+    with pytest.raises(MeasureError, match="no phase edge"):
+        efficiency(time, dump, 0.6, np.zeros_like(time), {"vpv": supply}, periods=1,
+                   direction=-1, phase=(ph2, 0.6))
+
+
+def test_sinking_reference_is_no_credit():
+    # VH sources 1 uW that VL sinks; VL's negative power must count as zero
+    time = np.linspace(0, 100e-6, 100001)
+    phase = (time - 2e-6) % 40e-6
+    dump = np.where((time >= 2e-6) & (phase < 4e-6), 1.2, 0.0)
+    load = np.where(dump > 0.6, 250e-6, 0.0)
+    supplies = {"vpv": np.full_like(time, 49e-6), "vh": np.full_like(time, 1e-6),
+                "vl": np.full_like(time, -1e-6)}
+    eff, _, drawn, _ = efficiency(time, dump, 0.6, load, supplies, periods=1, direction=-1)
+    assert drawn["vl"] == 0.0
+    assert drawn["vh"] == pytest.approx(1e-6, rel=1e-6)
+    assert eff == pytest.approx(25 / 50, rel=1e-3)

@@ -37,6 +37,16 @@ charge and its switched plate follows the common node, so it can neither float t
 search start (DR5) nor forward bias the off switch. The price is plate loss on the disabled
 units of bank 2 (about 0.2 uW a unit at 500 kHz), which only arises below c = 7.
 
+Because power-down clears the held code, every switched unit is parked and empty when PD
+is released, and ag_nov leaves power-down straight into ph2. That first ph2 connects seven
+empty units to each bank, so it draws charge from Cbuff to fill them instead of delivering a
+packet. In a whole-core run at tt, code (7, 0), ratio 2x and the 600 lux cell (eff bench's
+bright deck run outside the bench on the schematics, VSC from 2.595 V), VSC fell by 79 mV during
+that ph2, and the next ph2 delivered the first whole packet. The eff bench's 3x deck shows the
+same effect as about 40 mV at the release. It costs nothing in steady state, but a wake from
+VSC near 2.0 V starts some 80 mV lower. The benches that need a whole packet from a known
+VSC (the eff bench's bright case) hold VSC with a bench source through this first ph2.
+
 ## Figures
 
 On-resistance from the ron bench (`make ron`, schematic, tt, run before the parking gates were
