@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.waves import MeasureError, dead_times, read_raw  # noqa: E402
 
-SETTLE = 5e-6
+SETTLE = 4e-6
 
 # gate nets of each phase: (net, switch turns on when the gate rises)
 PHASES = {

@@ -1,8 +1,8 @@
 * hyst: ag_comp thresholds against VH and VL, biased by ag_bias
 
-* VSC sits inside the window while the comparator wakes, then rises through VH at 10 mV/us
-* and falls through VL at 50 mV/us
-VSCS vsc_src 0 pwl(0 2.5 31u 2.5 46u 2.65 48u 2.65 54u 2.35 55u 2.35)
+* VSC sits 50 mV below VH while the comparator wakes (up to 10 us in the worst sample), then
+* rises through VH at 10 mV/us and falls through VL at 50 mV/us
+VSCS vsc_src 0 pwl(0 2.55 15u 2.55 25u 2.65 27u 2.65 33u 2.35 34u 2.35)
 RSC vsc_src vsc 10
 VDD vdd 0 {vdd}
 
@@ -36,7 +36,7 @@ CW1 dump 0 2f
 * instead of falling back to a transient one.
 .nodeset v(x2.t)=1.5 v(x2.p)=2.3 v(x2.a)=2.3 v(x2.q1)=2.3 v(x2.q2)=2.2 v(x2.fs)=1.8
 + v(x2.fr)=1.9 v(x2.cu)=2.3
-.tran 5n 55u
+.tran 5n 34u
 
 .control
 set num_threads=1
@@ -45,13 +45,13 @@ run
 let high = v(dump) gt 0.5 * v(vdd)
 
 * DUMP rising edges while VSC is held inside the window
-let held = (time gt 1u) * (time lt 31u)
+let held = (time gt 1u) * (time lt 15u)
 let last = length(time) - 1
 let edges = (high[1,last] gt high[0,last - 1]) * held[1,last]
 let wake_glitches = mean(edges) * last
 
 * wake time: NB within 5% of its final value and the wake hold on COMP released
-let settled = (time gt 30u) * (time lt 31u)
+let settled = (time gt 14u) * (time lt 15u)
 let nb_final = mean(v(x2.nb) * settled) / mean(settled)
 let nb_late = vecmax(time * held * (abs(v(x2.nb) - nb_final) gt 0.05 * nb_final))
 let hold_late = vecmax(time * held * (v(x2.r) gt 0.3))
@@ -60,8 +60,8 @@ echo "wake_glitches = $&wake_glitches"
 echo "comp_ready_us = $&comp_ready_us"
 
 * first DUMP high on the way up, first DUMP low on the way down
-let up = high * (time gt 31u) * (time lt 48u)
-let down = (1 - high) * (time gt 48u)
+let up = high * (time gt 15u) * (time lt 27u)
+let down = (1 - high) * (time gt 27u)
 let vsc_up = vecmin(v(vsc) + 10 * (1 - up))
 let vsc_down = vecmax(v(vsc) - 10 * (1 - down))
 

@@ -25,12 +25,12 @@ Rpd pds pd 1k
 Cpd pd 0 5f
 Rrsel 0 rsel 1k
 
-* code (7, 2) through the search's output impedance, stepping to (5, 2) at 30 us as a
+* code (7, 2) through the search's output impedance, stepping to (5, 2) at 15 us as a
 * frequency step of the search would; the step comes from CLK, unrelated to the phases.
 * At 300 lux the cell is current-limited, so (7, 2) delivers about as much as (7, 5) with
 * a third of the edges to simulate.
 Vone ones 0 {vdd}
-Vstep steps 0 pwl(0 {vdd} 30u {vdd} 30.002u 0)
+Vstep steps 0 pwl(0 {vdd} 15u {vdd} 15.002u 0)
 Rf0 0 f0 1k
 Rf1 ones f1 1k
 Rf2 0 f2 1k
@@ -43,16 +43,16 @@ Rc5 steps c5 1k
 Rc6 steps c6 1k
 Xdut pv vsc vsc vsc vdd 0 vh vl pd rsel f0 f1 f2 c0 c1 c2 c3 c4 c5 c6 dump ag_core
 
-* The run ends with the third dump: the integrator counts DUMP-high time (1 V a
-* microsecond, about 4 V a dump), so it passes 10.5 V only during the third one.
+* The run ends with the second dump: the integrator counts DUMP-high time (1 V a
+* microsecond, about 4 V a dump), so it passes 6 V only during the second one.
 Bdumped 0 dumped i = 1u*(v(dump) > {vdd}/2 ? 1 : 0)
 Cdumped dumped 0 1p
-Bdone done 0 v = (v(dumped) > 10.5 ? 1 : 0)*(v(dump) < {vdd}/2 ? 1 : 0)
+Bdone done 0 v = (v(dumped) > 6 ? 1 : 0)*(v(dump) < {vdd}/2 ? 1 : 0)
 
 * Cbuff starts just below VH and the cell near its operating point at this code
 .ic v(vsc)=2.59 v(pv)=0.98 v(xdut.xconv.c1t)=0.98 v(xdut.xconv.c2t)=0.98
 + v(xdut.xconv.c1b)=0 v(xdut.xconv.c2b)=0 v(dumped)=0
-.tran 5n 200u 0 20n
+.tran 5n 120u 0 20n
 .control
 set num_threads=1
 * tight truncation-error control, as in every whole-core deck (doc/notes/convergence.md)

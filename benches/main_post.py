@@ -41,7 +41,8 @@ def code_edges_outside_ph2(time, waves, vdd):
     for name in ("v(xdut.ce5)", "v(xdut.ce6)"):
         edges.extend(crossings(time, waves[name], vdd / 2, +1))
         edges.extend(crossings(time, waves[name], vdd / 2, -1))
-    settled = [t for t in edges if t > 20e-6]
+    # the code settles within a few ns of the first ph2 after the release at 1 us
+    settled = [t for t in edges if t > 5e-6]
     if not settled:
         raise MeasureError("the capacitance code never changed")
     ph2 = np.interp(settled, time, waves["v(xdut.ph2)"])

@@ -48,16 +48,17 @@ set rmax = 0
 while code < 8
   alterparam code = $&code
   reset
+  * nominal tt period; at ss_cold the ring runs up to 1.5 times slower
   let period = 0.77u * 1.39^(7 - code)
-  let tstop = 6u + 7 * period
+  let tstop = 4u + 5 * period
   let tstep = period / 400
   tran $&tstep $&tstop
 
-  * periods counted from 6 us, once ag_bias has settled
+  * two periods counted from 4 us, once ag_bias has settled
   meas tran tfirst when v(clk)=0.5 rise=1
-  meas tran ta when v(clk)=0.5 rise=1 td=6u
-  meas tran tb when v(clk)=0.5 rise=4 td=6u
-  let fk = 3 / (tb - ta) / 1e3
+  meas tran ta when v(clk)=0.5 rise=1 td=4u
+  meas tran tb when v(clk)=0.5 rise=3 td=4u
+  let fk = 2 / (tb - ta) / 1e3
   echo f{$&code}_khz = $&fk
 
   * PD hold and start-up, code 0 only

@@ -10,9 +10,10 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "hyst.spice"
 
-# VSC as the hyst deck drives it: up through VH at 10 mV/us, down through VL at 50 mV/us
-UP_START, UP_SLOPE = 31e-6, 0.01e6
-DOWN_START, DOWN_SLOPE = 48e-6, 0.05e6
+# VSC as the hyst deck drives it: up from 2.55 V through VH at 10 mV/us, down from 2.65 V
+# through VL at 50 mV/us
+UP_START, UP_FROM, UP_SLOPE = 15e-6, 2.55, 0.01e6
+DOWN_START, DOWN_SLOPE = 27e-6, 0.05e6
 
 
 def measurement():
@@ -36,7 +37,7 @@ def run_synthetic(tmp_path, vh_trip, vl_trip):
     """DUMP rises where VSC passes vh_trip and falls where it passes vl_trip."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
-    rise = UP_START + (vh_trip - 2.5) / UP_SLOPE
+    rise = UP_START + (vh_trip - UP_FROM) / UP_SLOPE
     fall = DOWN_START + (2.65 - vl_trip) / DOWN_SLOPE
     deck = tmp_path / "hyst_synthetic.spice"
     deck.write_text(f"""* hyst measurement on synthetic waveforms
@@ -48,7 +49,7 @@ Vnb nb ground 0.7
 Vr r ground 0
 .ends
 X2 0 settled
-.tran 5n 55u
+.tran 5n 34u
 .control
 {measurement()}
 .endc
