@@ -3,7 +3,11 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
-PYTHON ?= python3
+# Python packages go into a virtual environment under build/, since the system Python may be
+# externally managed; its bin comes first on PATH, so the benches' python3 is the same one
+VENV := $(abspath build/venv)
+PYTHON := $(VENV)/bin/python3
+export PATH := $(VENV)/bin:$(PATH)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
@@ -16,9 +20,13 @@ CORNER ?= tt
 
 all: netlist
 
-setup:
-	$(PYTHON) -m pip install -q -r requirements.txt
+setup: build/venv/installed
 	@mkdir -p $(HOME)/.xschem
+
+build/venv/installed: requirements.txt
+	python3 -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
 
 # xschem netlists, one subcircuit a cell
 netlist: $(NETLISTS)
@@ -38,31 +46,49 @@ build/layout/%.mag: layout/%.tcl layout/common.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 </dev/null
 	@test -s $@ -a -s build/layout/$*.gds || { echo "layout/$*.tcl wrote no $@ or GDS (see build/layout/$*.log)"; exit 1; }
 
-# layout pictures for the datasheet, from the GDS each script writes beside its .mag
-plots: layout
-	$(PYTHON_EXE) layout/plot.py $(notdir $(basename $(LAYOUTS)))
+# layout pictures for the datasheet, from the GDS each script writes beside its .mag, with
+# the first Python that has KLayout's module; without one, the klayout package goes into
+# the virtual environment
+KLAYOUT_PYTHON = $(firstword $(foreach python,$(PYTHON_EXE) $(PYTHON) python3,\
+  $(shell $(python) -c 'import klayout.db' 2>/dev/null && echo $(python))))
+plots: setup layout
+	@test -n "$(KLAYOUT_PYTHON)" || $(PYTHON) -m pip install -q klayout
+	$(or $(KLAYOUT_PYTHON),$(PYTHON)) layout/plot.py $(notdir $(basename $(LAYOUTS)))
 
 # the whole test: measurement tests, then every sign-off configuration
 test: setup netlist layout
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory signoff
 
-# every configuration at once, each into its own log, printed in turn; the drawn cells'
-# configurations are short and run beside the long whole-core benches
+# every configuration at once, each into its own log, printed in turn. The whole-core
+# configuration sets the run's length, so the drawn cells' configurations run at the lowest
+# priority in the cores that it leaves idle. A configuration that ends without an exit code
+# fails the target.
+LEAD_CONFIG := signoff/alpine_gather.toml
 signoff:
-	@mkdir -p build/ci; rm -f build/ci/*.rc; for config in $(CONFIGS); do \
+	@mkdir -p build/ci; rm -f build/ci/*.rc build/ci/*.time build/ci/*.log build/ci/cpu.json build/ci/done
+	@$(PYTHON) measure/cpu_watch.py build/ci/cpu.json & watch=$$!; \
+	pids=""; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  ( signoff run $$config > build/ci/$$name.log 2>&1; echo $$? > build/ci/$$name.rc ) & \
+	  level=19; test $$config = $(LEAD_CONFIG) && level=0; \
+	  ( nice -n $$level /usr/bin/time -f '%e %U %S' -o build/ci/$$name.time \
+	      signoff run $$config > build/ci/$$name.log 2>&1; echo $$? > build/ci/$$name.rc ) & \
+	  pids="$$pids $$!"; \
 	done; \
-	while [ $$(ls build/ci/*.rc 2>/dev/null | wc -l) -lt $(words $(CONFIGS)) ]; do \
-	  sleep 300; echo "signoff: $$(ls build/ci/*.rc 2>/dev/null | wc -l) of $(words $(CONFIGS)) configurations done"; \
-	done; wait; \
+	( ticks=0; while [ ! -e build/ci/done ]; do sleep 5; ticks=$$((ticks + 1)); \
+	    [ $$((ticks % 60)) = 0 ] && echo "signoff: $$(ls build/ci/*.rc 2>/dev/null | wc -l) of $(words $(CONFIGS)) configurations done"; \
+	  done ) & ticker=$$!; \
+	for pid in $$pids; do wait $$pid; done; \
+	touch build/ci/done; wait $$ticker; kill -TERM $$watch; wait $$watch; \
 	status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; cat build/ci/$$name.log; \
 	  test "$$(cat build/ci/$$name.rc 2>/dev/null)" = 0 || status=1; \
-	  $(PYTHON) measure/bench_times.py build/signoff/$$name; \
 	done; \
+	echo "== bench times"; \
+	$(PYTHON) measure/bench_times.py --cpu build/ci/cpu.json \
+	  $(patsubst signoff/%.toml,--time build/ci/%.time,$(CONFIGS)) \
+	  $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS)) || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
@@ -89,20 +115,35 @@ perturb: setup netlist
 # each block's shortest bench at the crossings of the specification's ranges, recorded outside CI
 CROSS_BENCHES ?= startup hyst trip ls osc ron
 CROSS_CORNERS ?= ss_cold_hi ff_hot_lo ff_hot_wcs ss_cold_bcs
-crossings: setup netlist
+CROSS_CORNER_LINES := \
+  '[[corner]]' 'name = "ss_cold_hi"' 'process = "ss"' 'vdd = 1.3' 'temp = -20' \
+  'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' 'params = {vsc = 2.4}' '' \
+  '[[corner]]' 'name = "ff_hot_lo"' 'process = "ff"' 'vdd = 1.1' 'temp = 85' \
+  'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' 'params = {vsc = 2.6}' '' \
+  '[[corner]]' 'name = "ff_hot_wcs"' 'process = "ff"' 'vdd = 1.3' 'temp = 85' \
+  'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' 'params = {vsc = 2.6}' '' \
+  '[[corner]]' 'name = "ss_cold_bcs"' 'process = "ss"' 'vdd = 1.1' 'temp = -20' \
+  'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' 'params = {vsc = 2.4}'
+# drawn cells whose own benches run on their extracted layouts, as BENCH:CELL
+CROSS_DRAWN := nov_dt:ag_nov drv:ag_drv
+crossings: setup netlist layout
 	@mkdir -p build/dev/crossings
 	@printf '%s\n' 'include = "signoff/alpine_gather.toml"' 'name = "crossings"' '' \
-	  '[[corner]]' 'name = "ss_cold_hi"' 'process = "ss"' 'vdd = 1.3' 'temp = -20' \
-	  'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' 'params = {vsc = 2.4}' '' \
-	  '[[corner]]' 'name = "ff_hot_lo"' 'process = "ff"' 'vdd = 1.1' 'temp = 85' \
-	  'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' 'params = {vsc = 2.6}' '' \
-	  '[[corner]]' 'name = "ff_hot_wcs"' 'process = "ff"' 'vdd = 1.3' 'temp = 85' \
-	  'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' 'params = {vsc = 2.6}' '' \
-	  '[[corner]]' 'name = "ss_cold_bcs"' 'process = "ss"' 'vdd = 1.1' 'temp = -20' \
-	  'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' 'params = {vsc = 2.4}' > build/dev/crossings.toml
+	  $(CROSS_CORNER_LINES) > build/dev/crossings.toml
+	@signoff validate build/dev/crossings.toml
+	@for pair in $(CROSS_DRAWN); do \
+	  cell=$${pair#*:}; \
+	  printf '%s\n' "include = \"signoff/$$cell.toml\"" "name = \"crossings_$$cell\"" '' \
+	    $(CROSS_CORNER_LINES) > build/dev/crossings_$$cell.toml; \
+	  signoff validate build/dev/crossings_$$cell.toml || exit 1; \
+	done
 	@for bench in $(CROSS_BENCHES); do \
+	  config=build/dev/crossings.toml; \
+	  for pair in $(CROSS_DRAWN); do \
+	    test "$${pair%%:*}" = $$bench && config=build/dev/crossings_$${pair#*:}.toml; \
+	  done; \
 	  ( for corner in $(CROSS_CORNERS); do \
-	      signoff sim build/dev/crossings.toml $$bench --corner $$corner --samples 0 \
+	      signoff sim $$config $$bench --corner $$corner --samples 0 \
 	        > build/dev/crossings/$${bench}_$$corner.log 2>&1 || echo "$$bench $$corner: exit $$?"; \
 	      tail -n 3 build/dev/crossings/$${bench}_$$corner.log | head -n 1; \
 	    done ) & \

@@ -1,5 +1,7 @@
-"""Wall time of each bench in a signoff run folder, from its runs' files."""
+"""Wall and CPU time of each bench in signoff run folders, and the CPU time of every run."""
 
+import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -26,16 +28,55 @@ def bench_times(run_folder):
     return times
 
 
+def read_time(path):
+    """(wall s, CPU s) from a GNU time file written with -f '%e %U %S'."""
+    fields = Path(path).read_text().split()
+    if len(fields) < 3:
+        raise ValueError(f"{path}: not a time record")
+    wall, user, system = (float(value) for value in fields[-3:])
+    return wall, user + system
+
+
 def main(argv):
-    for folder in argv[1:]:
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--cpu", help="per-bench CPU seconds written by cpu_watch.py")
+    parser.add_argument("--time", action="append", default=[],
+                        help="GNU time record of one signoff run (NAME.time)")
+    parser.add_argument("folders", nargs="*")
+    args = parser.parse_args(argv[1:])
+
+    cpu = json.loads(Path(args.cpu).read_text()) if args.cpu else {}
+    status = 0
+    for folder in args.folders:
+        name = Path(folder).name
         found = bench_times(folder)
         if not found:
             print(f"{folder}: no bench runs found")
+            status = 1
             continue
+        sampled = cpu.get(name, {})
         for bench, (runs, longest, span) in found.items():
-            print(f"wall time {Path(folder).name} {bench}: {runs} runs, longest {longest:.0f} s, "
-                  f"all {span:.0f} s")
+            cpu_text = (f", CPU {sampled[bench] / 60:.1f} min" if bench in sampled
+                        else ", CPU not sampled")
+            print(f"wall time {name} {bench}: {runs} runs, longest {longest:.0f} s, "
+                  f"all {span:.0f} s{cpu_text}")
+        if "checks" in sampled:
+            print(f"CPU {name} checks outside the benches: {sampled['checks'] / 60:.1f} min")
+
+    total = 0.0
+    for record in args.time:
+        try:
+            wall, seconds = read_time(record)
+        except (OSError, ValueError) as error:
+            print(f"CPU time: {error}")
+            status = 1
+            continue
+        total += seconds
+        print(f"signoff run {Path(record).stem}: wall {wall / 60:.1f} min, CPU {seconds / 60:.1f} min")
+    if args.time:
+        print(f"signoff CPU total: {total / 60:.1f} min (every configuration, simulators included)")
+    return status
 
 
 if __name__ == "__main__":
-    main(sys.argv)
+    sys.exit(main(sys.argv))
