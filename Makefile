@@ -113,7 +113,7 @@ perturb: setup netlist
 	signoff sim build/dev/perturb.toml perturb --corner $(CORNER) --samples 0
 
 # each block's shortest bench at the crossings of the specification's ranges, recorded outside CI
-CROSS_BENCHES ?= startup hyst trip ls osc ron
+CROSS_BENCHES ?= startup hyst trip ls osc ron nov_dt drv deadtime
 CROSS_CORNERS ?= ss_cold_hi ff_hot_lo ff_hot_wcs ss_cold_bcs
 CROSS_CORNER_LINES := \
   '[[corner]]' 'name = "ss_cold_hi"' 'process = "ss"' 'vdd = 1.3' 'temp = -20' \
@@ -125,7 +125,7 @@ CROSS_CORNER_LINES := \
   '[[corner]]' 'name = "ss_cold_bcs"' 'process = "ss"' 'vdd = 1.1' 'temp = -20' \
   'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' 'params = {vsc = 2.4}'
 # drawn cells whose own benches run on their extracted layouts, as BENCH:CELL
-CROSS_DRAWN := nov_dt:ag_nov drv:ag_drv
+CROSS_DRAWN := nov_dt:ag_nov drv:ag_drv ls:ag_ls
 crossings: setup netlist layout
 	@mkdir -p build/dev/crossings
 	@printf '%s\n' 'include = "signoff/alpine_gather.toml"' 'name = "crossings"' '' \
