@@ -25,10 +25,10 @@ the schematic netlists. The logs land in build/dev/crossings/.
 ## Results
 
 Nominal devices (no mismatch), from the configurations that `make crossings` writes, each
-figure from `signoff sim CONFIG BENCH --corner CORNER --samples 0`. startup, hyst, ls and ron
+figure from `signoff sim CONFIG BENCH --corner CORNER --samples 0`. startup, hyst and ron
 ran at commit fd5b287, trip, osc and hyst at ss_cold_bcs at commit 765264f. nov_dt, drv and
 deadtime ran at commit 5d34f9a, with each bench's corners in turn and at most two runs at
-a time.
+a time, and ls at commit f160034 (`make crossings CROSS_BENCHES=ls`).
 
 | bench (block) | row | netlist | ss_cold_hi | ff_hot_lo | ff_hot_wcs | ss_cold_bcs |
 |---|---|---|---|---|---|---|
@@ -36,16 +36,15 @@ a time.
 | hyst (ag_comp, ag_bias) | vh / vl_threshold ≤ 30 mV | schematic | 9.5 / 12.3 | 4.8 / 10.5 | 5.8 / 10.9 | 8.8 / 12.1 |
 | trip (ag_comp) | trip_current ≤ 1.05 | schematic | 1.0018 | 1.0011 | 1.0012 | 1.0017 |
 | osc (ag_osc) | osc_ratio 1.34 to 1.45 | schematic | 1.380 to 1.410 | 1.377 to 1.400 | 1.379 to 1.408 | 1.378 to 1.403 |
-| ls (ag_ls) | ls_flip ≤ 75% of VDD | schematic | 51.8 | 51.9 | 52.6 | 58.9 |
+| ls (ag_ls and its two ag_drv) | ls_flip ≤ 75% of VDD | extracted layout | 51.81 | 51.96 | 52.67 | 58.87 |
 | nov_dt (ag_nov) | nov_dead_time ≥ 7 ns | extracted layout | 11.34 | 13.08 | 11.40 | 14.93 |
 | drv (ag_drv) | drv_edge ≤ 3 ns | extracted layout | 1.259 | 1.105 | 1.105 | 1.259 |
 | deadtime (ag_conv and its clocking) | dead_time 3 to 30 ns | schematic | 8.11 to 8.61 | 9.64 to 10.08 | 8.62 to 9.08 | 10.22 to 10.69 |
 | ron (ag_sw, ag_capbank) | none | schematic | recorded | recorded | recorded | recorded |
 
-Every row is met at every crossing corner. The ls runs used the ls deck before it took the
-tighter Newton tolerances, and the shifter still carried its 0.5 fF wire estimates on X and
-Y. The ls bench has since moved to the configuration of ag_ls, so the next `make crossings`
-runs it on the extracted layout of ag_ls and its two ag_drv. The top oscillator code runs at
+Every row is met at every crossing corner. The ls figures are the worse of the three VSC
+levels (the corner's, 2.0 V and 2.6 V) on the extracted ag_ls, without mismatch. Its schematic
+had given 51.8, 51.9, 52.6 and 58.9% at commit fd5b287. The top oscillator code runs at
 868 kHz at ss_cold_hi and 1.96 MHz at ff_hot_lo (893 kHz and 1.80 MHz at the sign-off
 corners).
 
