@@ -105,7 +105,8 @@ test or run covers the fault and whether it exists in this tree.
      - medium
      - Transistor T_R and efficiency runs start near steady state from initial conditions, and
        the efficiency code comes from block runs.
-     - CI prints each bench's wall time (exists)
+     - CI prints each bench's wall time and sampled CPU time, each configuration's CPU time
+       and their total (exists)
    * - S1
      - At 600 lux in 2x a search passes (7, 0), where a packet lifts VSC by about 60 mV, so VSC
        reaches 2.66 V during the settle and count. The window rows read VSC only at the
@@ -149,8 +150,8 @@ test or run covers the fault and whether it exists in this tree.
      - No block could keep c_en changing only during ph2: the search runs on CLK, and a step
        from c 7 to 5 can land in ph1.
      - medium
-     - ag_core retimes the capacitance code on the rising edge of ph2 in seven flip-flops
-       ahead of the static shifters.
+     - ag_core holds the capacitance code in seven latches that are transparent while ph2 is
+       high, ahead of the static shifters.
      - main bench steps c from 7 to 5 and counts code edges outside ph2 (exists, 0 at every
        corner in the CI run)
 
@@ -166,10 +167,12 @@ Repairs after the first landing
    * - 1, whole-core transient
      - trtol 0.3 in every whole-core deck (convergence note)
      - eff, main and wake at every corner in CI; perturbed eff copies, 3 of 3 at tt and
-       ss_cold, 2 at ff_hot; main and wake copies not yet run to their end
+       ss_cold, 2 at ff_hot, and 3 of 3 at tt with the phase-aligned window (71.72% each,
+       convergence note); main and wake copies not yet run to their end
    * - 2, ag_ls flip margin
      - fixed (shifter note)
-     - ls bench, ls_flip with 50 samples at every corner, schematic and drawn cell
+     - ls bench, ls_flip with 50 samples at every corner on the drawn cell (ag_ls
+       configuration)
    * - 3, ag_comp near its trip point
      - fixed (comparator note)
      - trip bench, trip_current at every corner
@@ -187,8 +190,66 @@ Repairs after the first landing
      - 1.35 µW at the 20 µW code (control-power note)
      - ctrl deck split by block, outside CI
    * - 8, power-down current
-     - open: the code flip-flops leak 151 nA at ff_hot (power-down note)
+     - open: 237 nA at ff_hot with the code in latches, 280 nA with flip-flops (power-down
+       note)
      - pd bench in CI
    * - 9, simulation cost
      - open: CI takes 115 minutes on 8 cores
      - CI's bench wall times
+
+Benches that could not see their failure
+----------------------------------------
+
+A later read of the benches found rows that passed on a broken circuit, figures that no row
+judged, and a window that moved with the converter's phase. Each case below is now covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Case
+     - Fix
+     - Test or run that covers it
+   * - The efficiency window ran from one DUMP fall to the next, each end at any converter
+       phase, so the same period read 70.1 to 72.3% at tt; VL's sinking of what VH sources
+       counted as a credit of 0.53 points.
+     - The window runs from the first ph2 rise after one fall to the first after the next,
+       and each supply counts as max(P, 0). The ctrl deck counts its supplies the same way.
+     - tests/test_waves.py (window at one phase with the falls in both orders, the unaligned
+       window moving, a missing phase edge, a sinking reference); tests/test_ctrl.py (a sinking
+       VL); three perturbed eff copies at tt at 71.721, 71.721 and 71.723% (`make perturb`,
+       convergence note)
+   * - vsc_max_v was read only at the efficiency code, where packets are about 8 mV, while a
+       bright search visits (7, 0) with packets of about 60 mV.
+     - The eff bench adds a whole-core run at 600 lux, 2x, code (7, 0), whose first whole
+       packet starts 15 mV below VH, and vsc_max_v is the worse of its two runs. The design
+       fix is the VSC-window work.
+     - eff bench at every corner in CI; vsc_window_high stands in signoff/pending with the
+       figure
+   * - bias_startup passed with a dead bias, because each current settled against its own
+       final value.
+     - A current counts as started only at or above a floor from the bias's own equation,
+       U_T·ln 8 across a copy of R1 at the corner's resistor and temperature.
+     - tests/test_startup.py (dead, slow and good starts on synthetic currents, each load the
+       slower in turn); dead-bias runs at every corner (comparator and bias note)
+   * - wake_up counted the first G1 edge 0.27 µs after release, before the bias (1.3 µs) and
+       the comparator (up to 9.9 µs) had settled.
+     - wake_up runs to the first ph1 pulse after the bias lines are within 10% of their
+       settled current and the comparator's NB and wake hold have settled.
+     - tests/test_wake.py on synthetic waveforms; wake bench at every corner in CI
+   * - hyst.wake_glitches, trip.dump_rises, the wake bench's power-down-in-a-dump figures,
+       osc.pd_clk_max_v and nov_dt.idle_output_max_v were printed but judged by no row, and a
+       power-down that missed the dump was skipped silently.
+     - Rows of the project's own: comp_wake_glitches, trip_single_rise, osc_pd_hold,
+       nov_idle_output and the wake bench's rows; the wake measurement fails when power-down
+       does not fall inside a dump.
+     - signoff/alpine_gather.toml and signoff/ag_nov.toml at every corner in CI;
+       tests/test_wake.py
+   * - Worst-case picks of ls, startup, nov_dt and drv had no test.
+     - None needed in the decks.
+     - tests/test_picks.py and tests/test_startup.py run each deck's own measurement on
+       synthetic values with the worse value first and second
+   * - nov_dt, drv and deadtime had not run at the crossing corners.
+     - None needed: every row is met.
+     - `make crossings`, doc/crossings.md
+

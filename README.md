@@ -136,18 +136,22 @@ everything that failed is listed in signoff/pending.
 
 | command | what it does |
 |---|---|
-| `make sim` | set-up, netlists, then the whole core from the bench cell at 300 lux at tt, charging Cbuff and pulsing DUMP three times, with a plot of VSC, VPV and DUMP in doc/plots/main_tt.png (about 50 minutes on one core) |
-| `make test` | set-up, netlists, the measurement tests (pytest), then `signoff run` on every configuration in signoff/, each bench's wall time and the pending list; `.ci/run` calls it |
+| `make sim` | set-up, netlists, then the whole core from the bench cell at 300 lux at tt, pulsing DUMP, charging Cbuff from VL to VH and pulsing it again, with a plot of VSC, VPV and DUMP in doc/plots/main_tt.png (about 10 minutes on one core) |
+| `make test` | set-up, netlists, layouts, the measurement tests (pytest), then `signoff run` on every configuration in signoff/, each bench's wall and CPU time, each configuration's CPU time with their total, and the pending list; `.ci/run` calls it |
 | `make ron` | switch on-resistance over the cell range (DR6), recorded outside CI |
 | `make perturb CORNER=tt` | perturbed copies of the whole-core decks (initial VSC moved by a few mV, maximum step by 1 to 3 ns), which must all reach their end; recorded outside CI |
 | `make layout` | the drawn cells from their Magic scripts, into build/layout |
-| `make plots` | the layout pictures in doc/plots, with KLayout's Python module ($PYTHON_EXE) |
+| `make plots` | the layout pictures in doc/plots, with the first Python that has KLayout's module ($PYTHON_EXE, the set-up's or python3), else with the klayout package installed into the set-up's environment |
 | `make crossings` | each block's shortest bench at four crossing corners (doc/crossings.md), recorded outside CI |
 
-Set-up installs the Python packages of requirements.txt. Raw files are read with spicelib,
-a maintained reader of SPICE raw files, rather than with a parser of our own. The kit is
-expected under PDK_ROOT (default /opt/pdk), with ngspice 45, xschem, Icarus Verilog and Yosys
-on the path.
+Set-up makes a Python virtual environment in build/venv (with the system's packages visible,
+since the system Python may be externally managed) and installs the packages of
+requirements.txt into it. Every make target puts build/venv/bin first on PATH, so the benches'
+python3 is that one. Raw files are read with spicelib, a maintained reader of SPICE raw files,
+rather than with a parser of our own. The kit is expected under PDK_ROOT (default /opt/pdk),
+with ngspice 45, xschem, Magic, Icarus Verilog, Yosys, patch (for the planted faults) and GNU
+time (for the CPU times) on the path; `.ci/run` installs make, patch, time and python3-venv
+where apt is available.
 
 ## Layout of the tree
 

@@ -120,3 +120,14 @@ The efficiency of the copies moves by 1.4 points at tt and 2.8 points at ss_cold
 the step limit, so this is the spread of a one-period figure, most likely the whole ph2
 packets of DR3. An average over several DUMP periods would narrow it at about an hour of CPU
 a period.
+
+The spread came from the window, not from the circuit. Its ends sat wherever the DUMP falls
+landed in the switching period, so a window could hold part of one more packet than another.
+Windows of exactly 40 switching periods read from the raw file of the CI's tt run agreed to
+0.3 points. The eff bench now runs its window from the first ph2 rise after one DUMP fall to
+the first after the next, and counts a sinking supply as zero. Three copies of the tt deck at
+code (7, 5) with that window (`PERTURB_DECKS=eff PERTURB_JOBS=3 make perturb CORNER=tt`,
+commit 53f1dfa, schematic netlists, code held in latches) reached their end and gave 71.721,
+71.721 and 71.723% (19.266 to 19.267 µW over 59.67 µs), each copy about 20 minutes of CPU.
+The base deck of the same commit gave 71.720%. No copy at ss_cold or ff_hot has run with this
+window.

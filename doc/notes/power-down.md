@@ -2,9 +2,12 @@
 
 In power-down every block is held in a defined state: the oscillator stops low, ag_nov holds
 both phases low, the comparator holds DUMP low and its reference at VH, and the seven code
-flip-flops are held in reset through PDN. The remaining current is leakage. The pd bench
-measures it on the whole core, and at ff_hot (1.3 V, 85 °C) it reads 280 nA, 271 nA of it from
-VDD, against the 100 nA stretch row. At tt it is 43 nA and at ss_cold 6.5 nA.
+latches are held in reset through PDN. The remaining current is leakage. The pd bench
+measures it on the whole core at 85 °C. With the code in seven sg13g2_dlhrq_1 latches it reads
+237 nA at ff_hot (1.3 V), 36.6 nA at tt and 5.7 nA at ss_cold, against the 100 nA stretch row
+(`signoff sim signoff/alpine_gather.toml pd` at each corner, schematic, commit 913ff05). With
+the seven sg13g2_dfrbp_1 flip-flops that held the code before, it read 280, 43 and 6.5 nA.
+The split below was taken with the flip-flops.
 
 ## Where the VDD current goes
 
