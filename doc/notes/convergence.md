@@ -123,8 +123,9 @@ a period.
 
 The spread came from the window, not from the circuit. Its ends sat wherever the DUMP falls
 landed in the switching period, so a window could hold part of one more packet than another.
-Windows of exactly 40 switching periods read from the raw file of the CI's tt run agreed to
-0.3 points. The eff bench now runs its window from the first ph2 rise after one DUMP fall to
+On the raw file of the clean-clone CI's tt run of 05111b9, the same 59.3 µs window shifted by
+eighths of a switching period read 70.1 to 72.3%, and windows of exactly 40 switching periods
+with both ends at one phase read 71.87 to 72.14%. The eff bench now runs its window from the first ph2 rise after one DUMP fall to
 the first after the next, and counts a sinking supply as zero. Three copies of the tt deck at
 code (7, 5) with that window (`PERTURB_DECKS=eff PERTURB_JOBS=3 make perturb CORNER=tt`,
 commit 53f1dfa, schematic netlists, code held in latches) reached their end and gave 71.721,
