@@ -1,4 +1,4 @@
-* wake: power-down release to the first converter edge, and power-down entered during a dump
+* wake: power-down release to the first valid converter edge, and power-down entered during a dump
 .include $ROOT/spice/ag_conv.spice
 .include $ROOT/spice/ag_core.spice
 .include $ROOT/benches/pv_cell.spice
@@ -33,14 +33,17 @@ Cbuff vsc 0 2n
 * load in tanh form: a logistic's exp overflows on a wild Newton iterate of DUMP
 Bload vsc 0 i = 50u*(1+tanh((v(dump)-{vdd}/2)/0.06))
 
-* Released at 1 us with Cbuff at 2.3 V, below VL. A bench charger then lifts Cbuff above VH
-* (500 uA for 1.6 us from 8 us), so the first dump comes without a long charge from the cell.
-Icharge 0 vsc pwl(0 0 8u 0 8.01u 500u 9.6u 500u 9.61u 0)
+* Released at 1 us with Cbuff at 2.3 V, below VL. A bench charger lifts Cbuff through VH
+* (500 uA from 13 us to 14 us), after the comparator is ready at every corner (7.6 us after the
+* release at ss_cold, 9.9 us in its worst mismatch sample) and after the window of 12 us to
+* 13 us from which wake_post.py takes the settled bias levels.
+Icharge 0 vsc pwl(0 0 13u 0 13.01u 500u 14u 500u 14.01u 0)
 
-* Power-down during that dump, held for 1 ms (DR9). The charger lifts VSC through VH at about
-* 9 us, so PD at 10.5 us falls about 1 us into the dump; the deck prints where it fell. PD is
-* a PWL source, so that its edges are breakpoints (doc/notes/convergence.md).
-Vpd pds 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 10.5u 0 10.501u {vdd} 1010.5u {vdd} 1010.501u 0)
+* Power-down during that dump (DR9). VSC passes VH at 13.2 to 13.6 us and the comparator trips
+* 0.6 to 1.3 us later (ff_hot to ss_cold, schematic), so PD at 15.5 us lands 0.6 to 1.7 us into
+* the dump. It is held for 30 us, in which a load left on would take 1.5 V from Cbuff. PD is a
+* PWL source, so that its edges are breakpoints (doc/notes/convergence.md).
+Vpd pds 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 15.5u 0 15.501u {vdd} 45.5u {vdd} 45.501u 0)
 Rpd pds pd 1k
 * PD wire load estimate
 Cpd pd 0 5f
@@ -50,43 +53,50 @@ Xdut pv vsc vsc vsc vdd 0 vh vl pd rsel f0 f1 f2 c0 c1 c2 c3 c4 c5 c6 dump ag_co
 * voltage; without these values the operating point in power-down did not converge.
 .ic v(vsc)=2.3 v(pv)=1.3 v(xdut.xconv.c1t)=1.3 v(xdut.xconv.c2t)=1.3
 + v(xdut.xconv.c1b)=0 v(xdut.xconv.c2b)=0
-.tran 5n 1025u 0 50n
+
+* The run ends at most 20 us after the second release, the wake-up limit.
+.tran 5n 65.5u 0 50n
 
 .control
 set num_threads=1
 * tight truncation-error control, as in every whole-core deck (doc/notes/convergence.md)
 option method=gear reltol=1e-4 rshunt=1e12 trtol=0.3
-save v(vdd) v(vsc) v(dump) v(pd) v(xdut.xconv.g1) v(xdut.xconv.g2b)
+save v(vsc) v(dump) v(pd) v(xdut.xconv.g1) v(xdut.ibo) v(xdut.ibc) v(xdut.xcomp.nb)
++ v(xdut.xcomp.r)
+
+* run to just after the second release
+stop when time > 46u
 run
-let half = mean(v(vdd))/2
 
-* release with VSC below VL
-meas tran t_rel_a when v(pd)=$&half fall=1
-meas tran vsc_rel_a find v(vsc) at=$&t_rel_a
-* ag_nov leaves power-down straight into ph2, a few ns after the release and whatever the
-* oscillator does, so the first valid edge is the first ph1 turn-on, which needs a CLK edge
-meas tran t_g1_a when v(xdut.xconv.g1)=1.15 rise=1
-meas tran t_g2_a when v(xdut.xconv.g2b)=1.15 fall=1
-let t_wake_us = (t_g1_a - t_rel_a)*1e6
-echo "t_wake_us = $&t_wake_us"
-echo "vsc_at_release_v = $&vsc_rel_a"
+* The record ends with the first whole ph1 pulse after the comparator's hold node R falls
+* again. Each step resumes only if the run has not reached its end, because a resume after
+* the end starts the transient again.
+delete all
+stop when v(xdut.xcomp.r) < 0.3
+let last = length(time) - 1
+if time[last] lt 65.4u
+  resume
+end
+delete all
+stop when v(xdut.xconv.g1) < 0.3
+let last = length(time) - 1
+if time[last] lt 65.4u
+  resume
+end
+delete all
+stop when v(xdut.xconv.g1) > 1.5
+let last = length(time) - 1
+if time[last] lt 65.4u
+  resume
+end
+delete all
+stop when v(xdut.xconv.g1) < 0.3
+let last = length(time) - 1
+if time[last] lt 65.4u
+  resume
+end
 
-* power-down during a dump, and the release after it
-meas tran t_dump_b when v(dump)=$&half rise=1
-meas tran t_pd_b when v(pd)=$&half rise=1 td=1.5u
-meas tran t_rel_b when v(pd)=$&half fall=1 td=1.5u
-let t_pd_settled = t_pd_b + 1u
-meas tran dump_b_pd max v(dump) from=$&t_pd_settled to=$&t_rel_b
-meas tran vsc_b_pd min v(vsc) from=$&t_pd_b to=$&t_rel_b
-meas tran t_g1_b when v(xdut.xconv.g1)=1.15 rise=1 td=$&t_rel_b
-meas tran t_g2_b when v(xdut.xconv.g2b)=1.15 fall=1 td=$&t_rel_b
-let t_wake_b_us = (t_g1_b - t_rel_b)*1e6
-let pd_after_dump_us = (t_pd_b - t_dump_b)*1e6
-let pd_length_us = (t_rel_b - t_pd_b)*1e6
-echo "t_wake_us = $&t_wake_b_us"
-echo "pd_after_dump_us = $&pd_after_dump_us"
-echo "pd_length_us = $&pd_length_us"
-echo "dump_in_pd_max_v = $&dump_b_pd"
-echo "vsc_in_pd_min_v = $&vsc_b_pd"
+write wake.raw v(vsc) v(dump) v(pd) v(xdut.xconv.g1) v(xdut.ibo) v(xdut.ibc) v(xdut.xcomp.nb)
++ v(xdut.xcomp.r)
 .endc
 .end

@@ -230,6 +230,93 @@ The tests run the deck's own .control block on synthetic currents: a good start 
 overshoot, a dead bias on either load, a start that settles at 30 µs, currents settled at 0.8
 and 1.2 times the floor, a reversed current, and the slower of the two loads in both orders.
 
+## Wake-up in the core
+
+The wake bench runs ag_core from the bench cell at 300 lux at code (5, 4). PD is released at
+1 µs with Cbuff at 2.3 V, below VL, and the wake_up row reads the time from that release to
+the first valid converter edge. The deck writes its waveforms, and `benches/wake_post.py`
+takes the figures from them.
+
+The bench used to take the first rising edge of G1 (the ph1 switch gate) after the release.
+ag_nov leaves power-down straight into ph2 and the oscillator's first CLK rise follows as
+soon as the bias current is back, so that edge came 0.27 µs after the release at tt (0.33 and
+0.21 µs at ss_cold and ff_hot, CI run of 765264f, schematic). At that point IB had not settled
+(1.29 µs in the startup bench) and the comparator was still holding COMP low (comp_ready_us
+4.8 µs at tt in the hyst bench). The converter does switch, but a dump in that time would not
+be trusted, so the edge is not a valid one. The deck also held power-down for 1 ms at a 50 ns
+maximum step, about 25 minutes a corner (convergence note).
+
+A release is now counted as done at the first rise of xdut.xconv.g1 through VSC/2 that comes
+after both of these:
+
+| condition | nets | in band when |
+|---|---|---|
+| bias settled | xdut.ibo, xdut.ibc | within V_T·ln 1.1 of the settled value |
+| comparator ready | xdut.xcomp.nb | within 5% of the settled value |
+| | xdut.xcomp.r | below 0.3 V |
+
+The comparator's condition is the one the hyst bench uses. Each condition is met after the
+last sample outside its band, and the post script prints these times from the release as
+`bias_ready_us` and `comp_ready_us`. The release itself is taken where PD falls through VDD/2.
+The settled values are time averages over 12 to 13 µs, after the first wake and before the
+bench charger starts. A plain mean of the samples would not do, because the simulator crowds
+its steps around the clock edges, where IBO spikes. Over the four 1 µs windows from 9 to
+13 µs at tt, the mean of the samples moved by 0.47 mV and the time average by 0.04 mV. The
+script fails if PD or DUMP is high in that window, if VSC rises by more than 50 mV across it
+(the charger would move it by 250 mV), or if the bias or the comparator is ready only inside
+it.
+
+IBO and IBC are the gates of the diode-connected PMOS loads that take IB_OSC (MPD in ag_osc)
+and IB_COMP (MB1 in ag_comp). In weak inversion a 10% current step moves such a gate by
+n·V_T·ln 1.1. gm/I never exceeds 1/(n·V_T) at any inversion level, so we take n = 1. A gate
+inside that band (2.08 mV at −20 °C, 2.47 mV at 27 °C, 2.94 mV at 85 °C) is then certain to
+carry a current within 10% of its settled value, whatever the device's n and inversion level.
+The oscillator's edges put spikes of up to 1.29, 0.95 and 1.86 mV on IBO at tt, ss_cold and
+ff_hot once it has settled (the runs below), so the band still holds with at least 1 mV to
+spare. Whether the settled current has the right absolute size is checked by the startup
+bench's floor, not here.
+
+The second release comes after power-down entered during a dump (DR9), and it is measured in
+the same way. A bench charger (500 µA from 13 µs to 14 µs) lifts VSC through VH at 13.2 to
+13.6 µs, well after the comparator is ready at every corner (7.6 µs after the release at
+ss_cold in the hyst bench, 9.9 µs in its worst mismatch sample). On this steep ramp the
+comparator trips 0.6 µs (ff_hot) to 1.3 µs (ss_cold) after VH is passed, so PD at 15.5 µs
+lands 0.6 to 1.7 µs into the dump. PD is held for 30 µs. A load left on would take 1.5 V
+from Cbuff in that time, so DUMP left high would show at once in vsc_in_pd_min_v. DUMP is read
+from 0.1 µs after PD rises. The transient stops at the end of the first whole ph1 pulse after
+R falls again, and no later than 20 µs after the second release.
+
+The post script exits non-zero when a trace is missing or the raw file is damaged, when VSC is
+not below VL at the first release, when the bias or the comparator is not ready before the
+settled window, when DUMP never rises or rises before the window ends, when PD rises before
+DUMP or after DUMP has fallen, when a line is still outside its band at the end of the
+record, or when no ph1 edge follows readiness. tests/test_wake.py checks these cases, and
+the known answers, on synthetic waveforms.
+
+The figures below come from `signoff sim` of the wake bench with `--samples 0`, in a copy of
+signoff/alpine_gather.toml that adds `post = "python3 benches/wake_post.py"` to the bench. All
+runs are schematic, with the circuit of commit 913ff05 (the code register in latches).
+The first value of each pair is for the release below VL, the second for the release after
+power-down in the dump.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| t_wake_us | 5.797, 5.794 | 8.137, 7.788 | 4.408, 4.408 |
+| bias_ready_us | 1.624, 1.630 | 1.893, 1.877 | 1.149, 1.157 |
+| comp_ready_us | 4.511, 5.141 | 7.009, 7.755 | 2.941, 3.293 |
+| vsc_at_release_v | 2.300 | 2.300 | 2.300 |
+| pd_after_dump_us | 1.272 | 0.571 | 1.679 |
+| pd_length_us | 30.0 | 30.0 | 30.0 |
+| dump_in_pd_max_v | 3.8e-7 | 4.8e-8 | 1.4e-6 |
+| vsc_in_pd_min_v | 2.717 | 2.703 | 2.742 |
+| CPU time, deck and post (s) | 261, 326 | 225, 295 | 278 |
+
+The CPU times are user time from /usr/bin/time and move with the load on the shared machine.
+tt and ss_cold ran twice, and their figures come from the second run. At tt the comparator is
+ready at 5.51 µs, between the ph1 edges at 4.70 and 6.80 µs (a period of 2.09 µs at code 4),
+so the first valid edge is the one at 6.80 µs. The second release leaves VSC at about 2.7 V,
+above VH, so DUMP rises again as soon as the comparator is ready.
+
 ## Design failures met
 
 **Output current above target.** In the first cut the outputs ran 1.3 to 1.45 times the core
