@@ -89,9 +89,11 @@ test or run covers the fault and whether it exists in this tree.
      - high
      - Power-down forces DUMP low in the 1.2 V domain and the comparator's reference to VH, and
        abandons the count. Release restarts the settle at the same code.
-     - wake bench enters power-down 1 µs into a dump and releases it after 1 ms at every corner
-       (exists, figures in the README); logic bench with power-down pulses during settle and count
-       (exists); the comparator holds DUMP low while it wakes (hyst bench, wake_glitches)
+     - wake bench enters power-down 0.6 to 1.7 µs into a dump and holds it for 30 µs at every
+       corner, with rows on where power-down fell, on DUMP and on VSC while it is held (exists;
+       it held 1 ms before, which a load left on would cross in 30 µs); logic bench with
+       power-down pulses during settle and count (exists); the comparator holds DUMP low while it
+       wakes (hyst bench, row comp_wake_glitches)
    * - DR10
      - A second search compares its first count with the last count of the one before, and backs
        off from its first code.
