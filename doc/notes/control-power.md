@@ -1,8 +1,14 @@
 # Control power
 
 The control_power row holds the bias, the comparator, the oscillator and the non-overlap
-generator to 4 µW at tt, with the oscillator at its top code. The ctrl bench gives 1.61 µW
-there. "A Highly Efficient Time-Based MPPT Circuit With Extended Power Range and Minimized
+generator to 4 µW at tt, with the oscillator at its top code. The ctrl bench runs these
+blocks with the four phase shifters that load the generator, and its post script averages
+each supply's power over 16 CLK periods from the first rising edge after 8 µs. A supply
+that sinks on average counts as zero, since VL takes what VH sources through the
+comparator's reference switch and would otherwise be a credit. The bench gives 1.605 µW at
+tt (VDD 1.286 µW, VSC 0.319 µW, VH and VL under 0.1 nW each, drift between the halves of the
+window 0.14%; `signoff sim` of the ctrl bench at commit 8ebac20, schematic). Its first form
+averaged 20 to 60 µs and gave 1.604 µW. "A Highly Efficient Time-Based MPPT Circuit With Extended Power Range and Minimized
 Tuning Switching Frequency" (Section IV) puts its whole MPPT circuit at 1.41 µW at its lowest
 switching frequency, converter losses included. We hold our control to 1.4 µW at the code
 that delivers 20 µW at tt, (7, 5) at 670 kHz, and split the power there.
