@@ -127,12 +127,8 @@ def predicted_uw(units, frequency, bank, r_fsl, drive_w, drive_f, comparator_w):
     return (charge - drive_w * frequency / drive_f - comparator_w) * 1e6
 
 
-CORE = """
-* whole core from a 0.9 V cell, ratio 3x, code ({c}, {f})
-Vpv pvs 0 {vpv}
-Rpv pvs vpv 2
-Cin vpv 0 10n
-Vdd vdds 0 {vdd}
+# supplies, references, Cbuff, load and power-down of both whole-core decks
+SUPPLIES = """Vdd vdds 0 {vdd}
 Rdd vdds vdd 1
 Vvh vhs 0 {vh}
 Rvh vhs vh 1k
@@ -150,7 +146,14 @@ Vpd pds 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 Rpd pds pd 1k
 * PD wire load estimate
 Cpd pd 0 5f
-Rrsel 0 rsel 1k
+"""
+
+CORE = """
+* whole core from a 0.9 V cell, ratio 3x, code ({c}, {f})
+Vpv pvs 0 {vpv}
+Rpv pvs vpv 2
+Cin vpv 0 10n
+""" + SUPPLIES + """Rrsel 0 rsel 1k
 {codes}
 Xdut vpv vsc vsca vscd vdd 0 vh vl pd rsel f0 f1 f2 c0 c1 c2 c3 c4 c5 c6 dump ag_core
 
@@ -181,24 +184,7 @@ BRIGHT = """
 * whole core from the bench cell at 600 lux, ratio 2x, code ({c}, {f}), from just below VH
 Xcell vpv 0 pv_cell lux=600
 Cin vpv 0 10n
-Vdd vdds 0 {vdd}
-Rdd vdds vdd 1
-Vvh vhs 0 {vh}
-Rvh vhs vh 1k
-Cvh vh 0 10p
-Vvl vls 0 {vl}
-Rvl vls vl 1k
-Cvl vl 0 10p
-Cbuff vsc 0 2n
-Vsca vsc vsca 0
-Vscd vsc vscd 0
-* load in tanh form: a logistic's exp overflows on a wild Newton iterate of DUMP
-Bload vsc 0 i = {load}/2*(1+tanh((v(dump)-{vdd}/2)/0.06))
-Vpd pds 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
-Rpd pds pd 1k
-* PD wire load estimate
-Cpd pd 0 5f
-Vrsel rsels 0 {vdd}
+""" + SUPPLIES + """Vrsel rsels 0 {vdd}
 Rrsel rsels rsel 1k
 {codes}
 Xdut vpv vsc vsca vscd vdd 0 vh vl pd rsel f0 f1 f2 c0 c1 c2 c3 c4 c5 c6 dump ag_core
