@@ -2,12 +2,13 @@
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from conftest import ngspice_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "ctrl_synthetic.spice"
@@ -22,20 +23,13 @@ def write_line(text):
 
 def make_raw(folder, edits=()):
     """Run the synthetic case, with (old, new) text edits, into folder/ctrl.raw."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
     text = CASE.read_text()
     for old, new in edits:
         assert old in text, old
         text = text.replace(old, new)
     deck = folder / "ctrl_synthetic.spice"
     deck.write_text(text)
-    raw = folder / "ctrl.raw"
-    run = subprocess.run(["ngspice", "-b", "-D", f"outfile={raw}", str(deck)],
-                         capture_output=True, text=True, timeout=120, cwd=folder)
-    if run.returncode != 0 or not raw.is_file():
-        pytest.fail(f"ngspice did not write {raw}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-    return raw
+    return ngspice_raw(deck, folder / "ctrl.raw")
 
 
 def post(folder):

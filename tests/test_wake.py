@@ -3,13 +3,14 @@
 import importlib.util
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from conftest import ngspice_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 POST = ROOT / "benches" / "wake_post.py"
@@ -26,8 +27,6 @@ def run_post(tmp_path, drop=None, cut=None, temp=27, **params):
 
     Returns (exit code, {name: [values]}, stderr).
     """
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
     text = DECK.read_text()
     for name, value in params.items():
         text, count = re.subn(rf"^\.param {name}=\S+$", f".param {name}={value}", text,
@@ -38,11 +37,7 @@ def run_post(tmp_path, drop=None, cut=None, temp=27, **params):
         text = text.replace(f" {drop}", "")
     deck = tmp_path / "wake_synthetic.spice"
     deck.write_text(text)
-    raw = tmp_path / "wake.raw"
-    sim = subprocess.run(["ngspice", "-b", "-D", f"outfile={raw}", str(deck)],
-                         capture_output=True, text=True, timeout=120, cwd=tmp_path)
-    if sim.returncode != 0 or not raw.is_file():
-        pytest.fail(f"ngspice did not write {raw}:\n{sim.stdout[-2000:]}{sim.stderr[-2000:]}")
+    raw = ngspice_raw(deck, tmp_path / "wake.raw")
     if cut:
         data = raw.read_bytes()
         raw.write_bytes(data[: int(len(data) * cut)])
