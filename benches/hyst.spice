@@ -4,6 +4,10 @@
 * rises through VH at 10 mV/us and falls through VL at 50 mV/us
 VSCS vsc_src 0 pwl(0 2.55 15u 2.55 25u 2.65 27u 2.65 33u 2.35 34u 2.35)
 RSC vsc_src vsc 10
+* Cbuff, which sits on VSC in the product; with the 10 ohm source it lags the ramp by 20 ns
+* (0.2 uV). Without it two tt mismatch samples in 50 (seeds 2 and 35) stopped with 'timestep
+* too small' on node VSC as COMP rose at VH.
+CBUFF vsc 0 2n
 VDD vdd 0 {vdd}
 
 * bench references and pins

@@ -108,16 +108,26 @@ wake:
 
 ## Benches
 
-`benches/hyst.spice` biases ag_comp from ag_bias and feeds VSC through 10 Ω. PD is high until
-1 µs, and VSC is held at 2.5 V, inside the window, until 31 µs. It then rises to 2.65 V at
-10 mV/µs, holds for 2 µs and falls back at 50 mV/µs. VH and VL come through 1 kΩ each. DUMP drives an lv
-inverter and a 2 fF wire load estimate. The trip points are the VSC values at the first DUMP
-rising edge on the way up and at the first falling edge on the way down, and the bench prints
-their distance from 2.6 V and 2.4 V as magnitudes (`vh_err_mv`, `vl_err_mv`). During the hold it
-counts the DUMP rising edges (`wake_glitches`, which must be 0) and prints `comp_ready_us`, the time
-from the PD release to the later of two events: NB last more than 5% away from its value at 30 µs,
-and R last above 0.3 V. The deck sets rshunt to 1e14 Ω, because a few mismatch samples otherwise
-stopped with "timestep too small" as COMP rose at VH.
+`benches/hyst.spice` biases ag_comp from ag_bias and feeds VSC through 10 Ω, with the 2 nF
+of Cbuff on VSC as in the product. PD is high until 1 µs, and VSC is held at 2.55 V, 50 mV
+below VH, until 15 µs. It then rises to 2.65 V at 10 mV/µs, holds for 2 µs and falls to
+2.35 V at 50 mV/µs. VH and VL come through 1 kΩ each. DUMP drives an lv inverter and a 2 fF
+wire load estimate. The trip points are the VSC values at the first DUMP rising edge on the
+way up and at the first falling edge on the way down, and the bench prints their distance
+from 2.6 V and 2.4 V as magnitudes (`vh_err_mv`, `vl_err_mv`). During the hold it counts the
+DUMP rising edges (`wake_glitches`, which must be 0) and prints `comp_ready_us`, the time from
+the PD release to the later of two events: NB last more than 5% away from its mean over 14 to
+15 µs, and R last above 0.3 V. The deck sets rshunt to 1e14 Ω, because a few mismatch samples
+otherwise stopped with "timestep too small" as COMP rose at VH.
+
+With the hold shortened from 31 µs to 15 µs (the CI run of f6f2362) two tt samples of 50
+(seeds 2 and 35) stopped with "timestep too small" on node VSC at 20.7 µs, as COMP rose at
+VH, so vh_threshold and vl_threshold had no value at tt. The bench then drove VSC through
+10 Ω alone. With Cbuff on VSC both samples run to their end (vh_err_mv 7.75 and 7.41,
+vl_err_mv 11.91 and 10.72), and `signoff sim signoff/alpine_gather.toml hyst --corner tt`
+gave every one of the 50 samples, worst vh_err_mv 15.35 and vl_err_mv 19.89, as before. A
+20 ns maximum step, tried beside Cbuff to save CPU, stopped the same two samples again, so
+the step stays at 5 ns.
 
 `benches/trip.spice` holds VSC at 2.5 V until 40 µs and then lets it creep up through VH at
 1 mV/µs, with ag_bias and the same DUMP load. It prints `i_bias_ua`, the comparator's current from
