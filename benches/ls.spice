@@ -7,9 +7,11 @@ Vdd vdd 0 {vdd}
 Vsc vsc 0 {vscx}
 Vscd vscd 0 {vscx}
 
-* inverter input: a slow triangle for the flip levels, then two fast pulses
-Vstim stim_src 0 pwl(0 {vdd} 2u {vdd} 42u 0 44u 0 84u {vdd} 90u {vdd}
-+ 90.001u 0 92u 0 92.001u {vdd} 94u {vdd} 94.001u 0 96u 0 96.001u {vdd})
+* inverter input: a slow triangle for the flip levels, then two fast pulses. Each ramp takes
+* 10 us (0.12 mV a ns at VDD 1.2 V), so a 20 ns regeneration at the flip moves the level that
+* is read by 2.4 mV, 0.2% of VDD.
+Vstim stim_src 0 pwl(0 {vdd} 2u {vdd} 12u 0 14u 0 24u {vdd} 30u {vdd}
++ 30.001u 0 32u 0 32.001u {vdd} 34u {vdd} 34.001u 0 36u 0 36.001u {vdd})
 Rstim stim_src stim 1k
 Cstim stim 0 2f
 Xdrive in stim vdd 0 sg13g2_inv_1
@@ -32,7 +34,7 @@ Cgp gp 0 100f
 * stopped with "timestep too small" at the flip on the slow ramp (ff_hot seed 32, and with
 * trtol 0.3 ss_cold seeds 6, 10 and 22, all on the drawn shifter), and these carry them through
 .option method=gear reltol=1e-4 rshunt=1e12 vntol=1e-7 abstol=1e-13
-.tran 1n 97.5u 0 10n
+.tran 1n 37.5u 0 10n
 
 .control
 set num_threads=1
@@ -57,18 +59,18 @@ foreach level 0 2.0 2.6
   let flip_pct = max(flip_up_pct, 100 - flip_down_pct)
 
   * edge delays from IN at half VDD, outputs at half VSC
-  meas tran t_in_up when v(in)=$&in_half rise=1 td=93u
-  meas tran t_in_down when v(in)=$&in_half fall=1 td=95u
-  meas tran t_out_up when v(out)=$&out_half rise=1 td=93u
-  meas tran t_out_down when v(out)=$&out_half fall=1 td=95u
-  meas tran t_outb_down when v(outb)=$&out_half fall=1 td=93u
-  meas tran t_outb_up when v(outb)=$&out_half rise=1 td=95u
+  meas tran t_in_up when v(in)=$&in_half rise=1 td=33u
+  meas tran t_in_down when v(in)=$&in_half fall=1 td=35u
+  meas tran t_out_up when v(out)=$&out_half rise=1 td=33u
+  meas tran t_out_down when v(out)=$&out_half fall=1 td=35u
+  meas tran t_outb_down when v(outb)=$&out_half fall=1 td=33u
+  meas tran t_outb_up when v(outb)=$&out_half rise=1 td=35u
   let delay_rise_ns = 1e9 * max(t_out_up - t_in_up, t_outb_up - t_in_down)
   let delay_fall_ns = 1e9 * max(t_out_down - t_in_down, t_outb_down - t_in_up)
 
   * charge from VSC over each edge
-  meas tran q_up integ i(vsc) from=93u to=95u
-  meas tran q_down integ i(vsc) from=95u to=97u
+  meas tran q_up integ i(vsc) from=33u to=35u
+  meas tran q_down integ i(vsc) from=35u to=37u
   let q_rise_fc = -1e15 * q_up
   let q_fall_fc = -1e15 * q_down
   let q_edge_fc = (q_rise_fc + q_fall_fc) / 2

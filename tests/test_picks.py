@@ -73,20 +73,20 @@ def ls_circuit(flip_up, flip_down, delays, x_range, y_range):
     (out_up, out_down, outb_up, outb_down). x_range and y_range are the extremes of the
     shifter's internal nodes, below VSS and above VSC.
     """
-    up_at = 2e-6 + 40e-6 * flip_up
-    down_at = 44e-6 + 40e-6 * (1 - flip_down)
+    up_at = 2e-6 + 10e-6 * flip_up
+    down_at = 14e-6 + 10e-6 * (1 - flip_down)
     out_up, out_down, outb_up, outb_down = (d * 1e-9 for d in delays)
-    fast_rise, fast_fall = (90e-6, 94e-6), (92e-6, 96e-6)
+    fast_rise, fast_fall = (30e-6, 34e-6), (32e-6, 36e-6)
     in_edges = [(t, VDD if t in fast_rise else 0) for t in sorted(fast_rise + fast_fall)]
-    slow_in = ["0 0", "2u 0", f"42u {VDD}", f"44u {VDD}", "84u 0"]
+    slow_in = ["0 0", "2u 0", f"12u {VDD}", f"14u {VDD}", "24u 0"]
     in_wave = "pwl(" + " ".join(slow_in + edge_points(0, in_edges, 0.1e-9)) + ")"
     out_edges = [(up_at, "{vscx}"), (down_at, 0)]
     outb_edges = [(up_at, 0), (down_at, "{vscx}")]
     for rise, fall in zip(fast_rise, fast_fall):
         out_edges += [(rise + out_up, "{vscx}"), (fall + out_down, 0)]
         outb_edges += [(rise + outb_down, 0), (fall + outb_up, "{vscx}")]
-    # 20 fC from VSC over the rising edge at 94 us, 15 fC over the falling one at 96 us
-    load = "pwl(0 0 94u 0 94.0001u 10u 94.0020u 10u 94.0021u 0 96u 0 96.0001u 7.5u 96.0020u 7.5u 96.0021u 0)"
+    # 20 fC from VSC over the rising edge at 34 us, 15 fC over the falling one at 36 us
+    load = "pwl(0 0 34u 0 34.0001u 10u 34.0020u 10u 34.0021u 0 36u 0 36.0001u 7.5u 36.0020u 7.5u 36.0021u 0)"
     (x_low, x_high), (y_low, y_high) = x_range, y_range
     return f""".param vdd={VDD} vsc=2.5
 {deck_lines(LS, ".param vscx", "Vdd ", "Vsc ")}
@@ -96,8 +96,8 @@ Voutb outb 0 {pwl("{vscx}", outb_edges, 1e-9)}
 Vstim stim 0 0
 Iload vsc 0 {load}
 .subckt shifter_nodes ground
-Vx x ground pwl(0 0 30u {x_low} 31u 0 60u {{vscx + {x_high}}} 61u {{vscx}})
-Vy y ground pwl(0 0 32u {y_low} 33u 0 62u {{vscx + {y_high}}} 63u {{vscx}})
+Vx x ground pwl(0 0 5u {x_low} 6u 0 20u {{vscx + {x_high}}} 21u {{vscx}})
+Vy y ground pwl(0 0 7u {y_low} 8u 0 22u {{vscx + {y_high}}} 23u {{vscx}})
 .ends
 Xls 0 shifter_nodes
 {deck_lines(LS, ".tran")}"""

@@ -44,7 +44,9 @@ a time, and ls at commit f160034 (`make crossings CROSS_BENCHES=ls`).
 
 Every row is met at every crossing corner. The ls figures are the worse of the three VSC
 levels (the corner's, 2.0 V and 2.6 V) on the extracted ag_ls, without mismatch. Its schematic
-had given 51.8, 51.9, 52.6 and 58.9% at commit fd5b287. The top oscillator code runs at
+had given 51.8, 51.9, 52.6 and 58.9% at commit fd5b287. These ls runs ramped IN in 40 µs;
+the bench now ramps in 10 µs and reads flip_pct up to 0.9 points higher (shifter note), and
+the crossings have not been run again with it. The top oscillator code runs at
 868 kHz at ss_cold_hi and 1.96 MHz at ff_hot_lo (893 kHz and 1.80 MHz at the sign-off
 corners).
 

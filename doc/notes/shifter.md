@@ -44,8 +44,15 @@ on X and Y until the cell was drawn, and the extracted layout now gives their wi
 All figures are from the schematic, made by the ls bench (benches/ls.spice). It drives IN
 from an sg13g2_inv_1 standard cell and loads OUT and OUTB with one ag_drv each, as a phase
 shifter in ag_conv, with 150 fF and 100 fF of switch gate on the drivers. A slow triangle
-(40 us a ramp) gives the flip levels, then two fast edges give the delays and the charge
-from VSC. Each run measures the shifter at the corner's VSC, at 2.0 V and at 2.6 V.
+gives the flip levels, then two fast edges give the delays and the charge from VSC. Each run
+measures the shifter at the corner's VSC, at 2.0 V and at 2.6 V. The tables below were made
+with 40 µs ramps. The bench now ramps in 10 µs, which cuts a sample's CPU time from 15.7 s to
+8.5 s; the flip is then read a little later on each ramp. On the extracted ag_ls, ss_cold
+sample 1 (the CI run of f6f2362, rerun with both decks) read flip_up_pct 58.39, 54.99 and
+59.94 at VSC 2.4, 2.0 and 2.6 V with 40 µs ramps and 59.11, 55.74 and 60.85 with 10 µs
+ramps, and flip_down_pct 0.7 points lower, so flip_pct reads up to 0.9 points higher: the
+faster ramp errs toward failing the row. Delays and charge per edge are the same to three
+digits.
 
 | figure | meaning |
 |---|---|
