@@ -32,7 +32,9 @@ Xnov2 vdd 0 ck rsel2 pd b1 b2 b23 b22 ag_nov
 Xc2 pv vsc vsc vdd 0 b1 b2 b23 b22 cen cen cen cen cen cen cen ag_conv
 
 .ic v(xc3.c1t)=0.9 v(xc3.c2t)=0.9 v(xc2.c1t)=0.9 v(xc2.c2t)=0.9
-.tran 1n 9u 0 5n
+* The gaps are read from 4 us, once the bias has settled, to 7 us: at least two whole periods
+* of the top code at ss_cold, where the ring runs up to 1.5 times slower than at tt.
+.tran 1n 7u 0 5n
 .control
 set num_threads=1
 * tight truncation-error control, as in every whole-core deck (doc/notes/convergence.md)

@@ -41,6 +41,9 @@ def main():
                                          ("ph2_to_ph1", ("ph2", "ph1"))):
             gaps = dead_times(time, gates(ratio, ending), gates(ratio, starting), level)
             print(f"transitions_{ratio}_{name} = {len(gaps)}")
+            if len(gaps) < 2:
+                raise MeasureError(f"{ratio} {name}: {len(gaps)} transitions after the settling "
+                                   "time, fewer than two")
             print(f"dt_ns = {gaps.min() * 1e9:.3f}")
             print(f"dt_ns = {gaps.max() * 1e9:.3f}")
 
