@@ -30,14 +30,31 @@ BRIGHT_CODE = (7, 0)
 BRIGHT_VSC0 = 2.585
 
 
-def oscillator_table(corner):
-    """Frequency of every oscillator code at this corner, from the osc bench's deck."""
-    text = run_deck(corner, "eff_osc", deck_body(ROOT / "benches" / "osc.spice"))
-    found = dict(figures(text))
+OSC_RANGE = "let first = 0\nlet last = 7\n"
+
+
+def oscillator_frequency(corner, code):
+    """Frequency of one oscillator code, from the osc bench's deck narrowed to that code."""
+    body = deck_body(ROOT / "benches" / "osc.spice")
+    if body.count(OSC_RANGE) != 1:
+        raise SimulationError("the osc deck has no single range of codes to narrow")
+    body = body.replace(OSC_RANGE, f"let first = {code}\nlet last = {code}\n")
+    found = dict(figures(run_deck(corner, f"eff_osc_{code}", body)))
     try:
-        return [found[f"f{code}_khz"] * 1e3 for code in range(8)]
+        return found[f"f{code}_khz"] * 1e3
     except KeyError as error:
         raise SimulationError(f"oscillator run printed no {error}") from error
+
+
+def oscillator_table(corner):
+    """Frequency of every oscillator code at this corner, one run a code, side by side.
+
+    Each code resets the deck and starts the bias again, so a run of one code is the same
+    transient as that code's turn in the osc bench's loop; side by side, the eight runs let
+    the whole-core run start some minutes earlier in CI.
+    """
+    with ThreadPoolExecutor(8) as pool:
+        return list(pool.map(lambda code: oscillator_frequency(corner, code), range(8)))
 
 
 STAGE = """
@@ -74,9 +91,11 @@ def stage_resistance(corner, frequency, name):
     """R_out of the stage and its gate-drive power, full bank, VSC held at 2.5 V."""
     period = 1 / frequency
     dead = 10e-9
+    # averaged over periods 8 to 16: at tt, code 4, periods 20 to 40 gave the same output
+    # current to 0.011% and drive power to 0.009%, at 45% of the CPU time
     body = STAGE.format(vpv=VPV, vsc_mid=2.5, vdd=corner.vdd, dead=dead,
                         half_dead=period / 2 + dead, width=period / 2 - 2 * dead,
-                        period=period, start=20 * period, stop=40 * period)
+                        period=period, start=8 * period, stop=16 * period)
     found = dict(figures(run_deck(corner, name, body, LEVELS)))
     current = found["stage_iout"]
     if current <= 0:

@@ -41,11 +41,14 @@ X2 vdd 0 clk 0 pd ph1 ph2 ph2_3x ph2_2x ag_nov
 
 .control
 set num_threads=1
-let code = 0
+* codes first to last; the eff bench runs one code a copy of this deck
+let first = 0
+let last = 7
+let code = first
 set prev = 0
 set rmin = 10
 set rmax = 0
-while code < 8
+while code <= last
   alterparam code = $&code
   reset
   * nominal tt period; at ss_cold the ring runs up to 1.5 times slower
@@ -70,7 +73,7 @@ while code < 8
   end
 
   * adjacent ratios
-  if code > 0
+  if code > first
     let ratio = fk / $prev
     if ratio < $rmin
       set rmin = $&ratio
