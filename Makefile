@@ -60,18 +60,25 @@ test: setup netlist layout
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory signoff
 
-# every configuration at once, each into its own log, printed in turn. The whole-core
-# configuration sets the run's length, so the drawn cells' configurations run at the lowest
-# priority in the cores that it leaves idle. A configuration that ends without an exit code
-# fails the target.
+# every configuration into its own log, printed in turn. The whole-core configuration sets
+# the run's length and starts first; each drawn cell's configuration waits until the
+# whole-core runs, once busy, leave IDLE_CORES cores idle on IDLE_SAMPLES samples in a row
+# (five seconds each, measure/wait_idle.py), or until that configuration has ended, then runs
+# at nice 10 so that the whole-core runs keep their cores.
+# Started beside it at nice 19, they got 1.5% of a core each while it was busy, and ag_nov's
+# bench passed its 30-minute time-out in the CI run of f6f2362; their 22 processes also
+# crowded its early runs. A configuration that ends without an exit code fails the target.
 LEAD_CONFIG := signoff/alpine_gather.toml
+IDLE_CORES ?= 3
+IDLE_SAMPLES ?= 6
 signoff:
 	@mkdir -p build/ci; rm -f build/ci/*.rc build/ci/*.time build/ci/*.log build/ci/cpu.json build/ci/done
 	@$(PYTHON) measure/cpu_watch.py build/ci/cpu.json & watch=$$!; \
 	pids=""; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  level=19; test $$config = $(LEAD_CONFIG) && level=0; \
-	  ( nice -n $$level /usr/bin/time -f '%e %U %S' -o build/ci/$$name.time \
+	  if [ $$config = $(LEAD_CONFIG) ]; then start=true; level=0; \
+	  else start="$(PYTHON) measure/wait_idle.py $(IDLE_CORES) $(IDLE_SAMPLES) build/ci/$(basename $(notdir $(LEAD_CONFIG))).rc"; level=10; fi; \
+	  ( $$start && nice -n $$level /usr/bin/time -f '%e %U %S' -o build/ci/$$name.time \
 	      signoff run $$config > build/ci/$$name.log 2>&1; echo $$? > build/ci/$$name.rc ) & \
 	  pids="$$pids $$!"; \
 	done; \

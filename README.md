@@ -19,55 +19,6 @@ Access, vol. 10, 2022), Sections II and III.
            └──────── C[6:0], F[2:0] ◄── ag_search (SystemVerilog) ◄── DUMP; T_R on CLK
 ```
 
-## Blocks
-
-| cell | view | contents |
-|---|---|---|
-| ag_sw | xschem, drawn | the nine 2x/3x power switches (sg13_hv), transmission gates on VPV-level nodes, well selector for C2's top node |
-| ag_capbank | xschem | eight 20 pF cap_cmim units, seven switched by transmission gates, Metal5 plate capacitance on the switched side |
-| ag_ls | xschem, drawn | cross-coupled level shifter, 1.2 V to VSC, both polarities |
-| ag_drv | xschem, drawn | two-stage VSC-domain gate driver |
-| ag_nov | xschem, drawn | non-overlap generator with ratio gating and power-down |
-| ag_osc | xschem | current-starved ring, 3-bit code decoded to seven unequal capacitors (×1.39 period steps) |
-| ag_comp | xschem | continuous-time comparator on VSC with a self-switched VH/VL reference |
-| ag_bias | xschem | beta multiplier on rppd with start-up and power-down |
-| ag_conv | SPICE | ag_sw, both banks, a shifter and drivers per phase, static shifters for the code |
-| ag_core | SPICE | ag_conv, clocking, comparator, bias, and the capacitance code retimed on ph2 |
-| ag_search | SystemVerilog | synchronisers, T_R and dump-time counters, arbiter, FSM, clock gate |
-| ag_model | SystemVerilog | real-number environment: bench cell, packet-by-packet converter, Cbuff, comparator, load |
-
-ag_top (ag_core with the synthesised search) comes with the model and the flow.
-
-The four drawn cells are Magic Tcl scripts in layout/ (`make layout`), each placing kit
-devices and wiring them itself. Each has a configuration of its own, of kind analog, that
-runs the kit's DRC, LVS against the xschem netlist, a capacitance-only extraction and one row
-on the extracted cell at the three corners (full `signoff run` of each configuration):
-
-| cell | area | configuration and row | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| ag_sw | 1908 µm² | signoff/ag_sw.toml, largest cell-side on-resistance ≤ 400 Ω | 332.7 | 363.2 | 332.8 |
-| ag_ls | 92.9 µm² | signoff/ag_ls.toml, ls_flip ≤ 75% of VDD, worst of 50 samples | 53.1 | 61.4 | 53.9 |
-| ag_drv | 28.4 µm² | signoff/ag_drv.toml, slower edge into G1 ≤ 3 ns | 1.156 | 1.259 | 1.105 |
-| ag_nov | 702 µm² | signoff/ag_nov.toml, shortest dead time at its outputs ≥ 7 ns | 12.30 | 16.08 | 10.64 |
-
-signoff/alpine_gather.toml still simulates the schematics of these cells, so the whole-core
-rows below do not yet read the extracted core. Pictures of the layouts are in doc/plots.
-
-## Pins of ag_core
-
-| pin | direction | meaning |
-|---|---|---|
-| VPV | in | cell plus terminal, 0.9 to 1.4 V |
-| VSC | inout | Cbuff top, 2.0 to 2.6 V |
-| VSCA, VSCD | supply | comparator and gate-drive supplies, joined to VSC at the top level |
-| VDD, VSS | supply | 1.1 to 1.3 V logic supply and the one ground |
-| VH, VL | in | 2.6 V and 2.4 V references from the bench |
-| PD | in | power down (high): every switch off, DUMP low, reference at VH |
-| RSEL | in | ratio select, 0 = 3x, 1 = 2x |
-| F0..F2 | in | oscillator code, 130 kHz (0) to 1.3 MHz (7) at tt |
-| C0..C6 | in | capacitance code, thermometer, taken on the rising edge of ph2 |
-| DUMP | out | high from VSC ≥ VH until VSC ≤ VL, the load enable |
-
 ## Results
 
 Every figure below comes from the schematic netlists (the drawn cells are not yet read in
@@ -128,6 +79,55 @@ iteration at a fast oscillator edge that is no breakpoint can end in NaN and sto
 so CI is far over its 30-minute aim: `.ci/run` on a clean clone took 115 minutes on 8
 cores and ended in SIGNOFF OPEN for alpine_gather and SIGNOFF PASS for each drawn cell, with the eff bench's run at ff_hot the longest.
 
+## Blocks
+
+| cell | view | contents |
+|---|---|---|
+| ag_sw | xschem, drawn | the nine 2x/3x power switches (sg13_hv), transmission gates on VPV-level nodes, well selector for C2's top node |
+| ag_capbank | xschem | eight 20 pF cap_cmim units, seven switched by transmission gates, Metal5 plate capacitance on the switched side |
+| ag_ls | xschem, drawn | cross-coupled level shifter, 1.2 V to VSC, both polarities |
+| ag_drv | xschem, drawn | two-stage VSC-domain gate driver |
+| ag_nov | xschem, drawn | non-overlap generator with ratio gating and power-down |
+| ag_osc | xschem | current-starved ring, 3-bit code decoded to seven unequal capacitors (×1.39 period steps) |
+| ag_comp | xschem | continuous-time comparator on VSC with a self-switched VH/VL reference |
+| ag_bias | xschem | beta multiplier on rppd with start-up and power-down |
+| ag_conv | SPICE | ag_sw, both banks, a shifter and drivers per phase, static shifters for the code |
+| ag_core | SPICE | ag_conv, clocking, comparator, bias, and the capacitance code retimed on ph2 |
+| ag_search | SystemVerilog | synchronisers, T_R and dump-time counters, arbiter, FSM, clock gate |
+| ag_model | SystemVerilog | real-number environment: bench cell, packet-by-packet converter, Cbuff, comparator, load |
+
+ag_top (ag_core with the synthesised search) comes with the model and the flow.
+
+The four drawn cells are Magic Tcl scripts in layout/ (`make layout`), each placing kit
+devices and wiring them itself. Each has a configuration of its own, of kind analog, that
+runs the kit's DRC, LVS against the xschem netlist, a capacitance-only extraction and one row
+on the extracted cell at the three corners (full `signoff run` of each configuration):
+
+| cell | area | configuration and row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| ag_sw | 1908 µm² | signoff/ag_sw.toml, largest cell-side on-resistance ≤ 400 Ω | 332.7 | 363.2 | 332.8 |
+| ag_ls | 92.9 µm² | signoff/ag_ls.toml, ls_flip ≤ 75% of VDD, worst of 50 samples | 53.1 | 61.4 | 53.9 |
+| ag_drv | 28.4 µm² | signoff/ag_drv.toml, slower edge into G1 ≤ 3 ns | 1.156 | 1.259 | 1.105 |
+| ag_nov | 702 µm² | signoff/ag_nov.toml, shortest dead time at its outputs ≥ 7 ns | 12.30 | 16.08 | 10.64 |
+
+signoff/alpine_gather.toml still simulates the schematics of these cells, so the whole-core
+rows below do not yet read the extracted core. Pictures of the layouts are in doc/plots.
+
+## Pins of ag_core
+
+| pin | direction | meaning |
+|---|---|---|
+| VPV | in | cell plus terminal, 0.9 to 1.4 V |
+| VSC | inout | Cbuff top, 2.0 to 2.6 V |
+| VSCA, VSCD | supply | comparator and gate-drive supplies, joined to VSC at the top level |
+| VDD, VSS | supply | 1.1 to 1.3 V logic supply and the one ground |
+| VH, VL | in | 2.6 V and 2.4 V references from the bench |
+| PD | in | power down (high): every switch off, DUMP low, reference at VH |
+| RSEL | in | ratio select, 0 = 3x, 1 = 2x |
+| F0..F2 | in | oscillator code, 130 kHz (0) to 1.3 MHz (7) at tt |
+| C0..C6 | in | capacitance code, thermometer, taken on the rising edge of ph2 |
+| DUMP | out | high from VSC ≥ VH until VSC ≤ VL, the load enable |
+
 ## Commands
 
 `signoff` is the project's sign-off tool and must be installed (it is on the CI machine at
@@ -137,7 +137,7 @@ everything that failed is listed in signoff/pending.
 | command | what it does |
 |---|---|
 | `make sim` | set-up, netlists, then the whole core from the bench cell at 300 lux at tt, pulsing DUMP, charging Cbuff from VL to VH and pulsing it again, with a plot of VSC, VPV and DUMP in doc/plots/main_tt.png (about 10 minutes on one core) |
-| `make test` | set-up, netlists, layouts, the measurement tests (pytest), then `signoff run` on every configuration in signoff/, each bench's wall and CPU time, each configuration's CPU time with their total, and the pending list; `.ci/run` calls it |
+| `make test` | set-up, netlists, layouts, the measurement tests (pytest), then `signoff run` on every configuration in signoff/ (alpine_gather first, each drawn cell's once the whole-core runs leave three cores idle), each bench's wall and CPU time, each configuration's CPU time with their total, and the pending list; `.ci/run` calls it |
 | `make ron` | switch on-resistance over the cell range (DR6), recorded outside CI |
 | `make perturb CORNER=tt` | perturbed copies of the whole-core decks (initial VSC moved by a few mV, maximum step by 1 to 3 ns), which must all reach their end; recorded outside CI |
 | `make layout` | the drawn cells from their Magic scripts, into build/layout |
