@@ -196,8 +196,14 @@ Repairs after the first landing
        note)
      - pd bench in CI
    * - 9, simulation cost
-     - open: CI takes 115 minutes on 8 cores
-     - CI's bench wall times
+     - CI on a clean clone of 94ea584 took 56.0 minutes on 8 cores and 356.6 minutes of
+       signoff CPU (115 minutes at 765264f, 120.6 at 05111b9): code latches in place of
+       flip-flops, shorter hyst, main, wake, ctrl, osc, deadtime and ls runs, the planted
+       comparator fault aimed at a nominal row, ls_flip judged in ag_ls alone, and the drawn
+       cells' configurations started once the whole-core runs leave cores idle. The 30-minute
+       aim and 300 CPU-minutes stay open (ci_time in signoff/pending), held by the eff bench's
+       three whole-core decks
+     - CI's bench wall and CPU times, printed by `make test`
 
 Benches that could not see their failure
 ----------------------------------------

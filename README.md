@@ -22,62 +22,77 @@ Access, vol. 10, 2022), Sections II and III.
 ## Results
 
 Every figure below comes from the schematic netlists (the drawn cells are not yet read in
-place) and from the CI run of a clean clone at commit 765264f (`signoff run
+place) and from the CI run of a clean clone at commit 94ea584 (`signoff run
 signoff/alpine_gather.toml`, 50 fixed-seed mismatch samples where a row has them). The design
 notes in doc/notes name the runs behind each block's figures. Rows marked open are listed in
 signoff/pending with their reason.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| efficiency_typ, eff bench | ≥ 70% | 72.3 at (7, 5), 19.38 µW | | | met |
-| efficiency_corners, eff bench | ≥ 58% | 72.3 | 73.4 at (7, 6), 20.00 µW | 64.2 at (6, 5), 19.66 µW | met |
-| vsc_window_low, vsc_window_high | 2.37 to 2.63 V | 2.388, 2.598 | 2.387, 2.598 | 2.391, 2.596 | met |
-| vh_threshold, worst of 50 samples | ≤ 30 mV | 15.3 | 20.5 | 12.1 | met |
+| efficiency_typ, eff bench | ≥ 70% | 71.72 at (7, 5), 19.27 µW | | | met |
+| efficiency_corners, eff bench | ≥ 58% | 71.72 | 74.90 at (7, 6), 20.28 µW | 63.77 at (6, 5), 19.57 µW | met |
+| vsc_window_low, eff bench | ≥ 2.37 V | 2.388 | 2.386 | 2.391 | met |
+| vsc_window_high, eff bench: efficiency window, bright run | ≤ 2.63 V | 2.598, 2.651 | 2.598, 2.660 | 2.596, 2.641 | missed in the bright run (open) |
+| vh_threshold, worst of 50 samples | ≤ 30 mV | 15.4 | 20.5 | 12.1 | met |
 | vl_threshold, worst of 50 samples | ≤ 30 mV | 19.9 | 21.7 | 18.5 | met |
 | dead_time | 3 to 30 ns | 8.95 to 9.40 | 11.25 to 11.73 | 7.88 to 8.34 | met |
-| wake_up | ≤ 20 µs | 0.27, 0.27 | 0.33, 0.33 | 0.21, 0.21 | met |
-| control_power, oscillator at code 7 | ≤ 4 µW | 1.60 (1.35 at the 20 µW code, control-power note) | | | met |
-| bias_startup, VDD ramp and PD release | ≤ 20 µs | 0, 1.31 | 0, 1.59 | 0, 0.90 | met |
-| main_dumps, code_in_ph2 (own rows) | ≥ 3, 0 | 3, 0 | 3, 0 | 3, 0 | met |
-| trip_current (own row) | ≤ 1.05 | 1.0014 | 1.0021 | 1.0010 | met |
+| wake_up, release in a charge and in a dump | ≤ 20 µs | 5.80, 5.79 | 8.14, 7.79 | 4.41, 4.41 | met |
+| control_power, oscillator at code 7 | ≤ 4 µW | 1.60 | | | met |
+| bias_startup, VDD ramp and PD release | ≤ 20 µs | 0, 1.29 | 0, 1.57 | 0, 0.88 | met |
+| main_dumps, code_in_ph2 (own rows) | ≥ 2, 0 | 2, 0 | 2, 0 | 2, 0 | met |
+| trip_current, trip_single_rise (own rows) | ≤ 1.05, 1 | 1.0014, 1 | 1.0021, 1 | 1.0010, 1 | met |
+| vh_threshold_nominal, comp_wake_glitches (own rows) | ≤ 30 mV, 0 | 7.1, 0 | 11.1, 0 | 4.2, 0 | met |
 | osc_ratio_low, osc_ratio_high (own rows, DR4) | 1.34 to 1.45 | 1.379 to 1.406 | 1.380 to 1.411 | 1.376 to 1.400 | met |
-| ls_flip, worst of 50 samples (own row) | ≤ 75% of VDD | 53.4 | 60.7 | 53.8 | met |
+| osc_pd_hold (own row, DR9) | ±0.1 V | 0.00 | 0.00 | 0.00 | met |
+| wake_pd_in_dump, wake_dump_held, wake_vsc_held (own rows, DR9) | 0.3 to 2.5 µs, ±0.11 V, ≥ 2.37 V | 1.27, 0.00, 2.717 | 0.57, 0.00, 2.703 | 1.68, 0.00, 2.742 | met |
 | logic_bench, logic_reset (Icarus) | 0 | 0, 0 | | | met |
 | tracking, model_tr, tr_monotonic | | not built | | | open |
 | flow_setup, flow_hold, flow_violations | | not built | | | open |
-| pd_current (stretch, at 85 °C) | ≤ 100 nA | 43 | 6.5 | 280, 151 nA of it the code flip-flops (power-down note) | missed at ff_hot |
-| efficiency_stretch (stretch) | ≥ 80% | 72.3 | | | missed |
+| pd_current (stretch, at 85 °C) | ≤ 100 nA | 36.6 | 5.7 | 237 (power-down note) | missed at ff_hot |
+| efficiency_stretch (stretch) | ≥ 80% | 71.72 | | | missed |
 
-The efficiency is taken over one whole DUMP period, from one falling edge of DUMP to the
-next, with VPV held at 0.9 V, ratio 3x and the code that the eff bench picks from block runs
-so that the load takes 19 to 21 µW. At tt that code is (7, 5), the whole bank at 670 kHz:
+The efficiency is taken over one whole DUMP period with both ends at the same converter
+phase: from the first rising edge of ph2 after one falling edge of DUMP to the first after the
+next. VPV is held at 0.9 V, the ratio is 3x, and the eff bench picks the code from block runs
+so that the load takes 19 to 21 µW. Each supply counts as max(P, 0) over the window, so VL's
+sinking of what VH sources is no credit. At tt the code is (7, 5), the whole bank at 670 kHz:
 
-| power, one DUMP period at tt (59.3 µs) | µW |
+| power, one DUMP period at tt (59.67 µs) | µW |
 |---|---|
-| from the cell (VPV) | 25.57 |
-| from VDD (bias, oscillator, generator, shifters' low side, code logic) | 1.21 |
-| from VH and VL together | 0.02 |
-| delivered to the load and Cbuff | 19.38 |
-| gate drive from VSC (shifters and drivers) | 1.21 |
+| from the cell (VPV) | 25.47 |
+| from VDD (bias, oscillator, generator, shifters' low side, code latches) | 1.18 |
+| from VH (VL sinks 0.20, counted as zero) | 0.21 |
+| delivered to the load and Cbuff | 19.27 |
+| gate drive from VSC (shifters and drivers) | 1.20 |
 | comparator from VSC | 0.39 |
-| lost in the stage (charge sharing, switches, plates) | 4.59 |
+| lost in the stage (charge sharing, switches, plates) | 4.61 |
 
-The figure moves with the start of the run and the edges of the window, most likely because
-the charge arrives in whole ph2 packets, about 40 in a period (DR3). Three perturbed copies of
-the tt deck (initial VSC moved by a few mV, maximum step by 1 to 3 ns) gave 72.06, 72.19 and
-70.81%, and three at ss_cold 71.75 to 74.55% (convergence note).
+Three perturbed copies of the tt deck (initial VSC moved by a few mV, maximum step by 1 to
+3 ns) gave 71.721, 71.721 and 71.723% with this window (`make perturb` at 53f1dfa,
+convergence note); the earlier window, from one DUMP fall to the next, had spread them from
+70.8 to 72.2%. Perturbed copies at ss_cold and ff_hot have not been run with it.
+
+The bright run (600 lux bench cell, ratio 2x, code (7, 0), the largest packet a search may
+visit, its first whole packet from 2.585 V) lifts VSC by 68 mV at tt and 76 mV at ss_cold in
+one packet, past vsc_window_high; the fix is the search's packet rule, with the VSC-window
+work (signoff/pending).
 
 The eff bench picks the code from block runs: it fits the bank's capacitance and the stage's
 fast-switching-limit resistance from stage runs at two frequencies, and averages the power
-over Cbuff's charge from VL to VH (converter note). Its predictions came within 0.5% of the
-whole core at tt (19.29 against 19.38 µW) and 3% at ss_cold (20.57 against 20.00 µW). At ff_hot it predicted 19.78 µW for (6, 5) at 943 kHz, and the whole core gave 19.66 µW at 64.2%.
+over Cbuff's charge from VL to VH (converter note). Its predictions came within 0.2% of the
+whole core at tt (19.30 against 19.27 µW), 1.4% at ss_cold (20.57 against 20.28 µW) and 1.1%
+at ff_hot (19.78 against 19.57 µW).
 
 The whole-core benches (eff, main, wake) run with a tighter truncation-error control,
 `option method=gear reltol=1e-4 trtol=0.3`, because with ngspice's default a Newton
 iteration at a fast oscillator edge that is no breakpoint can end in NaN and stop the run
-(doc/notes/convergence.md). A whole-core run costs about a minute of CPU per simulated µs,
-so CI is far over its 30-minute aim: `.ci/run` on a clean clone took 115 minutes on 8
-cores and ended in SIGNOFF OPEN for alpine_gather and SIGNOFF PASS for each drawn cell, with the eff bench's run at ff_hot the longest.
+(doc/notes/convergence.md). A whole-core run at tt costs from about 7 s of CPU per simulated µs (main, code (7, 2)) to
+33 s (eff, code (7, 5)).
+`.ci/run` on a clean clone of 94ea584 took 56.0 minutes on 8 cores, and signoff's CPU time
+was 356.6 minutes in all (alpine_gather 330.3, of it the eff bench 157.4, whose three
+whole-core decks of about 66 µs each set the run's length). It ended in SIGNOFF OPEN for
+alpine_gather and SIGNOFF PASS for each drawn cell. The 30-minute aim and the 300 minutes of
+CPU are not met (ci_time in signoff/pending).
 
 ## Blocks
 
@@ -106,7 +121,7 @@ on the extracted cell at the three corners (full `signoff run` of each configura
 | cell | area | configuration and row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | ag_sw | 1908 µm² | signoff/ag_sw.toml, largest cell-side on-resistance ≤ 400 Ω | 332.7 | 363.2 | 332.8 |
-| ag_ls | 92.9 µm² | signoff/ag_ls.toml, ls_flip ≤ 75% of VDD, worst of 50 samples | 53.1 | 61.4 | 53.9 |
+| ag_ls | 92.9 µm² | signoff/ag_ls.toml, ls_flip ≤ 75% of VDD, worst of 50 samples (10 µs ramps, CI run of 94ea584) | 53.5 | 61.3 | 54.1 |
 | ag_drv | 28.4 µm² | signoff/ag_drv.toml, slower edge into G1 ≤ 3 ns | 1.156 | 1.259 | 1.105 |
 | ag_nov | 702 µm² | signoff/ag_nov.toml, shortest dead time at its outputs ≥ 7 ns | 12.30 | 16.08 | 10.64 |
 
