@@ -200,7 +200,9 @@ Repairs after the first landing
        signoff CPU (115 minutes at 765264f, 120.6 at 05111b9): code latches in place of
        flip-flops, shorter hyst, main, wake, ctrl, osc, deadtime and ls runs, the planted
        comparator fault aimed at a nominal row, ls_flip judged in ag_ls alone, and the drawn
-       cells' configurations started once the whole-core runs leave cores idle. The 30-minute
+       cells' configurations started once the whole-core runs leave cores idle (started
+       beside them at nice 19, ag_nov's bench passed its 30-minute time-out in the CI run of
+       f6f2362; Makefile). The 30-minute
        aim and 300 CPU-minutes stay open (ci_time in signoff/pending), held by the eff bench's
        three whole-core decks
      - CI's bench wall and CPU times, printed by `make test`

@@ -116,12 +116,13 @@ ag_top (ag_core with the synthesised search) comes with the model and the flow.
 The four drawn cells are Magic Tcl scripts in layout/ (`make layout`), each placing kit
 devices and wiring them itself. Each has a configuration of its own, of kind analog, that
 runs the kit's DRC, LVS against the xschem netlist, a capacitance-only extraction and one row
-on the extracted cell at the three corners (full `signoff run` of each configuration):
+on the extracted cell at the three corners (full `signoff run` of each configuration, in the CI
+run of a clean clone at 94ea584; extracted layout):
 
 | cell | area | configuration and row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | ag_sw | 1908 µm² | signoff/ag_sw.toml, largest cell-side on-resistance ≤ 400 Ω | 332.7 | 363.2 | 332.8 |
-| ag_ls | 92.9 µm² | signoff/ag_ls.toml, ls_flip ≤ 75% of VDD, worst of 50 samples (10 µs ramps, CI run of 94ea584) | 53.5 | 61.3 | 54.1 |
+| ag_ls | 92.9 µm² | signoff/ag_ls.toml, ls_flip ≤ 75% of VDD, worst of 50 samples (10 µs ramps) | 53.5 | 61.3 | 54.1 |
 | ag_drv | 28.4 µm² | signoff/ag_drv.toml, slower edge into G1 ≤ 3 ns | 1.156 | 1.259 | 1.105 |
 | ag_nov | 702 µm² | signoff/ag_nov.toml, shortest dead time at its outputs ≥ 7 ns | 12.30 | 16.08 | 10.64 |
 

@@ -132,3 +132,10 @@ commit 53f1dfa, schematic netlists, code held in latches) reached their end and 
 71.721 and 71.723% (19.266 to 19.267 µW over 59.67 µs), each copy about 20 minutes of CPU.
 The base deck of the same commit gave 71.720%. No copy at ss_cold or ff_hot has run with this
 window.
+
+The main deck (ending with its second dump, code step at 15 µs) and the wake deck (power-down
+held 30 µs) as they now run had three copies each at tt
+(`PERTURB_DECKS="main wake" PERTURB_JOBS=3 make perturb CORNER=tt`, commit cd028cb,
+schematic netlists). All six reached their end. Each main copy counted 2 dumps, in 15 to 17
+minutes each beside two others. Each wake copy gave t_wake_us 5.794, against 5.797 and 5.794
+for the base deck in the CI run of 94ea584. No main or wake copy has run at ss_cold or ff_hot.
