@@ -111,7 +111,7 @@ ron: netlist
 	signoff sim signoff/alpine_gather.toml ron --corner $(CORNER) --samples 0
 
 # perturbed copies of the whole-core decks at one corner, recorded outside CI
-PERTURB_CELLS := "ag_bias", "ag_comp", "ag_osc", "ag_nov", "ag_ls", "ag_drv", "ag_sw", "ag_capbank"
+PERTURB_CELLS := "ag_bias", "ag_comp", "ag_osc", "ag_nov", "ag_ls", "ag_drv", "ag_sw", "ag_capbank", "ag_lat"
 perturb: setup netlist
 	@mkdir -p build/dev
 	@printf '%s\n' 'include = "signoff/alpine_gather.toml"' 'name = "perturb"' '' '[[bench]]' \

@@ -46,15 +46,23 @@ def oscillator_frequency(corner, code):
         raise SimulationError(f"oscillator run printed no {error}") from error
 
 
-def oscillator_table(corner):
-    """Frequency of every oscillator code at this corner, one run a code, side by side.
+def oscillator_table(corner, codes):
+    """Frequency of each oscillator code asked for at this corner, one run a code, side by side.
 
     Each code resets the deck and starts the bias again, so a run of one code is the same
-    transient as that code's turn in the osc bench's loop; side by side, the eight runs let
-    the whole-core run start some minutes earlier in CI.
+    transient as that code's turn in the osc bench's loop; side by side, the runs let the
+    whole-core run start some minutes earlier in CI. Returns {code: frequency}.
     """
-    with ThreadPoolExecutor(8) as pool:
-        return list(pool.map(lambda code: oscillator_frequency(corner, code), range(8)))
+    with ThreadPoolExecutor(len(codes)) as pool:
+        found = pool.map(lambda code: oscillator_frequency(corner, code), codes)
+        return dict(zip(codes, found))
+
+
+# Codes run first: the bright case's code 0 and the codes from 3 up. Codes 1 and 2 are run
+# only if code 3 can already reach the window; otherwise no code at their lower frequencies
+# can be picked, and their runs (55 of the 159 us that the eight codes simulate) are spared.
+FIRST_CODES = (0, 3, 4, 5, 6, 7)
+LOW_CODES = (1, 2)
 
 
 STAGE = """
@@ -376,18 +384,25 @@ def main():
     corner = Corner()
     with ThreadPoolExecutor(2) as pool:
         comparator = pool.submit(comparator_power, corner)
-        table = oscillator_table(corner)
-        f_ref = min(table, key=lambda hz: abs(hz - 520e3))
-        bank, r_fsl, drive_w = stage_fit(corner, f_ref, table[-1])
+        table = oscillator_table(corner, FIRST_CODES)
+        f_ref = min(table.values(), key=lambda hz: abs(hz - 520e3))
+        bank, r_fsl, drive_w = stage_fit(corner, f_ref, table[7])
         comparator_w = comparator.result()
-    print("oscillator table (kHz): " + " ".join(f"{hz / 1e3:.1f}" for hz in table))
+    # the highest power at code 3, over every capacitance code; lower frequencies give less
+    reach_3 = max(predicted_uw(c + 1, table[3], bank, r_fsl, drive_w, f_ref, comparator_w)
+                  for c in range(8))
+    if reach_3 >= WINDOW_UW[0] + 0.2:
+        table.update(oscillator_table(corner, LOW_CODES))
+    else:
+        print(f"oscillator codes 1 and 2 not run: code 3 gives at most {reach_3:.2f} uW")
+    print("oscillator table (kHz): " + " ".join(f"{f}: {table[f] / 1e3:.1f}" for f in sorted(table)))
     print(f"stage_bank_pf = {bank * 1e12:.2f}")
     print(f"stage_r_fsl_kohm = {r_fsl / 1e3:.3f}")
     print(f"comparator_uw = {comparator_w * 1e6:.4f}")
 
     # when no code is predicted to reach the window the bench fails without a whole-core run
     reach = max(predicted_uw(c + 1, frequency, bank, r_fsl, drive_w, f_ref, comparator_w)
-                for frequency in table for c in range(8))
+                for frequency in table.values() for c in range(8))
     print(f"pout_max_predicted_uw = {reach:.4f}")
     if reach < WINDOW_UW[0]:
         print(f"no code can give {WINDOW_UW[0]}-{WINDOW_UW[1]} uW: the block runs predict at most "
@@ -395,7 +410,7 @@ def main():
         return 1
 
     candidates = []
-    for f, frequency in enumerate(table):
+    for f, frequency in sorted(table.items()):
         for c in range(8):
             guess = predicted_uw(c + 1, frequency, bank, r_fsl, drive_w, f_ref, comparator_w)
             # Inside the window the lowest frequency wins, since drive power goes with f.

@@ -40,7 +40,10 @@ CW1 dump 0 2f
 * instead of falling back to a transient one.
 .nodeset v(x2.t)=1.5 v(x2.p)=2.3 v(x2.a)=2.3 v(x2.q1)=2.3 v(x2.q2)=2.2 v(x2.fs)=1.8
 + v(x2.fr)=1.9 v(x2.cu)=2.3
-.tran 5n 34u
+* At most 20 ns a step: VSC moves 0.2 mV in one on its way through VH, and the comparator's
+* edges set their own steps. At tt without mismatch the 5 ns ceiling it had read vh_err_mv
+* 7.066 and vl_err_mv 11.359 at 6.2 s of CPU; this one reads 7.070 and 11.342 at 2.1 s.
+.tran 5n 34u 0 20n
 
 .control
 set num_threads=1

@@ -34,7 +34,13 @@ Cgp gp 0 100f
 * stopped with "timestep too small" at the flip on the slow ramp (ff_hot seed 32, and with
 * trtol 0.3 ss_cold seeds 6, 10 and 22, all on the drawn shifter), and these carry them through
 .option method=gear reltol=1e-4 rshunt=1e12 vntol=1e-7 abstol=1e-13
-.tran 1n 37.5u 0 10n
+* At most 20 ns a step: IN moves 2.4 mV in one on the slow ramps, and the flips and the fast
+* edges set their own steps. At tt without mismatch (schematic) the 10 ns ceiling it had gave
+* flip_pct 52.116, 52.030 and 52.129 at 4.8 s of CPU; this one gives 52.112, 52.029 and
+* 52.126 at 3.8 s. A 40 ns ceiling stopped ff_hot sample 2 of the drawn shifter with
+* "timestep too small" at its flip on the falling ramp; at 20 ns every sample of the three
+* corners reached its end.
+.tran 1n 37.5u 0 20n
 
 .control
 set num_threads=1

@@ -28,7 +28,9 @@ XLN dumpb dump 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 CW1 dump 0 2f
 
 .option method=gear reltol=1e-4 rshunt=1e14
-.tran 5n 190u
+* Steps of at most 20 ns, read on a 5 ns grid after linearize: at tt the 5 ns ceiling it had
+* gave the same i_bias_ua, i_trip_ua and dump_rises to the printed digit at 3.7 times the CPU.
+.tran 5n 190u 0 20n
 
 .control
 set num_threads=1

@@ -152,8 +152,8 @@ test or run covers the fault and whether it exists in this tree.
      - No block could keep c_en changing only during ph2: the search runs on CLK, and a step
        from c 7 to 5 can land in ph1.
      - medium
-     - ag_core holds the capacitance code in seven latches that are transparent while ph2 is
-       high, ahead of the static shifters.
+     - ag_core holds the capacitance code in seven latches (ag_lat) that are transparent while
+       ph2 is high, ahead of the static shifters.
      - main bench steps c from 7 to 5 and counts code edges outside ph2 (exists, 0 at every
        corner in the CI run)
 
@@ -192,8 +192,8 @@ Repairs after the first landing
      - 1.35 µW at the 20 µW code (control-power note)
      - ctrl deck split by block, outside CI
    * - 8, power-down current
-     - open: 237 nA at ff_hot with the code in latches, 280 nA with flip-flops (power-down
-       note)
+     - open: 139 nA at ff_hot with the code in ag_lat, 237 nA with sg13g2_dlhrq_1 latches,
+       280 nA with flip-flops (power-down note)
      - pd bench in CI
    * - 9, simulation cost
      - CI on a clean clone of 94ea584 took 56.0 minutes on 8 cores and 356.6 minutes of

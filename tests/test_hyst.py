@@ -33,6 +33,13 @@ def vsc_source():
     return "\n".join(lines)
 
 
+def tran_line():
+    """The deck's own .tran line, so the synthetic run samples as the bench does."""
+    lines = [line for line in DECK.read_text().splitlines() if line.startswith(".tran ")]
+    assert len(lines) == 1, "hyst deck has no single .tran line"
+    return lines[0]
+
+
 def run_synthetic(tmp_path, vh_trip, vl_trip):
     """DUMP rises where VSC passes vh_trip and falls where it passes vl_trip."""
     if shutil.which("ngspice") is None:
@@ -49,7 +56,7 @@ Vnb nb ground 0.7
 Vr r ground 0
 .ends
 X2 0 settled
-.tran 5n 34u
+{tran_line()}
 .control
 {measurement()}
 .endc

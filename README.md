@@ -106,8 +106,9 @@ CPU are not met (ci_time in signoff/pending).
 | ag_osc | xschem | current-starved ring, 3-bit code decoded to seven unequal capacitors (×1.39 period steps) |
 | ag_comp | xschem | continuous-time comparator on VSC with a self-switched VH/VL reference |
 | ag_bias | xschem | beta multiplier on rppd with start-up and power-down |
+| ag_lat | xschem | one bit of the code register: pass gate, inverter and clocked keeper on a shared ph2 inverter, cleared by PD |
 | ag_conv | SPICE | ag_sw, both banks, a shifter and drivers per phase, static shifters for the code |
-| ag_core | SPICE | ag_conv, clocking, comparator, bias, and the capacitance code retimed on ph2 |
+| ag_core | SPICE | ag_conv, clocking, comparator, bias, and the capacitance code held in seven ag_lat while ph2 is low |
 | ag_search | SystemVerilog | synchronisers, T_R and dump-time counters, arbiter, FSM, clock gate |
 | ag_model | SystemVerilog | real-number environment: bench cell, packet-by-packet converter, Cbuff, comparator, load |
 

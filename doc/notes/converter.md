@@ -63,8 +63,9 @@ the drive power from VSC was 1.36 uW at 520 kHz.
 ## In the whole core
 
 The eff bench runs ag_core with VPV held at 0.9 V, ratio 3x and Cbuff from 2.63 V, and takes
-the efficiency over one DUMP period. It picks the code from block runs: the oscillator table,
-the stage alone at two frequencies (the code nearest 520 kHz and the top code, VSC held at
+the efficiency over one DUMP period. It picks the code from block runs: the oscillator table
+(codes 0 and 3 to 7; codes 1 and 2 only when code 3 could reach the window, since a lower
+frequency gives less), the stage alone at two frequencies (the code nearest 520 kHz and the top code, VSC held at
 2.5 V, full bank), and the comparator alone. The stage's R_out is fitted as
 R_out² = R_SSL² + R_FSL² with R_SSL = 2/(C·f), so both the bank capacitance C and R_FSL come
 from the runs. Between dumps Cbuff charges from VL to VH through the stage's Thevenin source

@@ -1,12 +1,14 @@
 # Power-down current at fast and hot
 
 In power-down every block is held in a defined state: the oscillator stops low, ag_nov holds
-both phases low, the comparator holds DUMP low and its reference at VH, and the seven code
-latches are held in reset through PDN. The remaining current is leakage. The pd bench
-measures it on the whole core at 85 °C. With the code in seven sg13g2_dlhrq_1 latches it reads
-237 nA at ff_hot (1.3 V), 36.6 nA at tt and 5.7 nA at ss_cold, against the 100 nA stretch row
-(`signoff sim signoff/alpine_gather.toml pd` at each corner, schematic, commit 913ff05). With
-the seven sg13g2_dfrbp_1 flip-flops that held the code before, it read 280, 43 and 6.5 nA.
+both phases low, the comparator holds DUMP low and its reference at VH, and PD clears the
+seven ag_lat that hold the code. The remaining current is leakage. The pd bench measures it on
+the whole core at 85 °C. With the code in seven ag_lat it reads 139 nA at ff_hot (1.3 V) and
+21.6 nA at tt (`signoff sim signoff/alpine_gather.toml pd` at each of the two corners,
+schematic, the commit that brought ag_lat). With seven sg13g2_dlhrq_1 it read 237 nA at
+ff_hot, 36.6 nA at tt and 5.7 nA at ss_cold (commit 913ff05), and with the seven
+sg13g2_dfrbp_1 flip-flops that held the code before, 280, 43 and 6.5 nA, all against the
+100 nA stretch row.
 The split below was taken with the flip-flops.
 
 ## Where the VDD current goes
@@ -30,12 +32,12 @@ at some 21 nA each, are over the stretch row. The analog blocks are below 2 nA.
 
 ## What would meet the stretch row
 
-Removing the flip-flops' share still leaves 118 nA, so the row needs both of these:
+Removing the flip-flops' share still leaves 118 nA, and ag_lat (nine small devices a bit in
+place of twenty) took the total to 139 nA, so the row still needs the second of these:
 
-- The code register built from long-channel or thick-oxide devices, or held in latches with a
-  supply header that PD opens. A header alone would let CE0..CE6 float into the code shifters,
-  so their inputs would need a PD clamp as well.
+- The code register with fewer leaking devices (done: ag_lat), or built from long-channel or
+  thick-oxide devices.
 - The shifters' input inverters and the logic of ag_osc and ag_nov with longer channels. This
   slows the edges that the dead-time row and ls_flip depend on, so it must be re-run against them.
 
-Neither change has been made. The row stays in signoff/pending with these figures.
+The second change has not been made. The row stays in signoff/pending with these figures.

@@ -18,7 +18,7 @@ as in the first cut.
 | VDD | 1.1 to 1.3 V | logic supply, input inverters and pull-down gates |
 | VSC | 2.0 to 2.6 V | latch and output supply |
 | VSS | 0 V | ground |
-| IN | 1.2 V | input from ag_nov or a retiming flip-flop |
+| IN | 1.2 V | input from ag_nov or a code latch (ag_lat) |
 | OUT | VSC | same polarity as IN |
 | OUTB | VSC | inverse of IN |
 
