@@ -40,10 +40,12 @@ CW1 dump 0 2f
 * instead of falling back to a transient one.
 .nodeset v(x2.t)=1.5 v(x2.p)=2.3 v(x2.a)=2.3 v(x2.q1)=2.3 v(x2.q2)=2.2 v(x2.fs)=1.8
 + v(x2.fr)=1.9 v(x2.cu)=2.3
-* At most 20 ns a step: VSC moves 0.2 mV in one on its way through VH, and the comparator's
+* At most 10 ns a step: VSC moves 0.1 mV in one on its way through VH, and the comparator's
 * edges set their own steps. At tt without mismatch the 5 ns ceiling it had read vh_err_mv
-* 7.066 and vl_err_mv 11.359 at 6.2 s of CPU; this one reads 7.070 and 11.342 at 2.1 s.
-.tran 5n 34u 0 20n
+* 7.066 and vl_err_mv 11.359 at 6.2 s of CPU; this one reads 7.067 and 11.349 at 3.5 s. A
+* 20 ns ceiling stopped three mismatch samples of 150 (tt 2 of 50, ss_cold 1) with 'timestep
+* too small' on node VSC as COMP rose at VH; at 10 ns all 150 reached their end.
+.tran 5n 34u 0 10n
 
 .control
 set num_threads=1

@@ -59,11 +59,16 @@ without mismatch with the old and the new ceiling (ngspice alone, schematic):
 
 | deck | ceiling | figures | CPU |
 |---|---|---|---|
-| hyst | 5 → 20 ns | vh_err_mv 7.066 → 7.070, vl_err_mv 11.359 → 11.342, comp_ready_us 4.837 → 4.816 | 6.2 → 2.1 s |
+| hyst | 5 → 10 ns | vh_err_mv 7.066 → 7.067, vl_err_mv 11.359 → 11.349, comp_ready_us 4.837 → 4.838 | 6.2 → 3.5 s |
 | trip | 5 → 20 ns (read on the 5 ns grid) | i_bias_ua, i_trip_ua, dump_rises the same to the printed digit | 29.6 → 8.0 s |
 | ls | 10 → 20 ns | flip_pct 52.116, 52.030, 52.129 → 52.112, 52.029, 52.126 | 4.8 → 3.8 s |
 
-A 40 ns ceiling on the ls deck stopped one sample of the drawn shifter at ff_hot (sample 2,
+A 20 ns ceiling on the hyst deck read 7.070 and 11.342 mV at 2.1 s, but stopped three of its
+150 mismatch samples ("timestep too small" on VSC as COMP rose at VH: tt samples 2 and one
+more, ss_cold sample 1); at 10 ns all 150 reached their end, and the worst samples read
+vh_threshold 15.35, 20.51 and 12.15 mV and vl_threshold 19.89, 21.68 and 18.53 mV at tt,
+ss_cold and ff_hot (`signoff sim` at each corner, schematic, 185 to 196 s of CPU a corner),
+where the CI run of 94ea584 gave 15.4, 20.5 and 12.1 mV and 19.9, 21.7 and 18.5 mV. A 40 ns ceiling on the ls deck stopped one sample of the drawn shifter at ff_hot (sample 2,
 "timestep too small" at its flip on the falling ramp); at 20 ns all 150 samples of the three
 corners reached their end (`signoff sim signoff/ag_ls.toml ls` at each corner, extracted).
 
