@@ -169,8 +169,8 @@ Repairs after the first landing
    * - 1, whole-core transient
      - trtol 0.3 in every whole-core deck (convergence note)
      - eff, main and wake at every corner in CI; perturbed eff copies, 3 of 3 at tt and
-       ss_cold, 2 at ff_hot, and 3 of 3 at tt with the phase-aligned window (71.72% each,
-       convergence note); main and wake copies not yet run to their end
+       ss_cold, 2 at ff_hot, and 3 of 3 at tt with the phase-aligned window (71.72% each with the
+       sg13g2_dlhrq_1 latches, 71.93 to 71.94% with ag_lat; convergence note); main and wake copies, 3 of 3 each at tt with the code in ag_lat
    * - 2, ag_ls flip margin
      - fixed (shifter note)
      - ls bench, ls_flip with 50 samples at every corner on the drawn cell (ag_ls
@@ -196,15 +196,18 @@ Repairs after the first landing
        280 nA with flip-flops (power-down note)
      - pd bench in CI
    * - 9, simulation cost
-     - CI on a clean clone of 94ea584 took 56.0 minutes on 8 cores and 356.6 minutes of
-       signoff CPU (115 minutes at 765264f, 120.6 at 05111b9): code latches in place of
-       flip-flops, shorter hyst, main, wake, ctrl, osc, deadtime and ls runs, the planted
-       comparator fault aimed at a nominal row, ls_flip judged in ag_ls alone, and the drawn
-       cells' configurations started once the whole-core runs leave cores idle (started
-       beside them at nice 19, ag_nov's bench passed its 30-minute time-out in the CI run of
-       f6f2362; Makefile). The 30-minute
-       aim and 300 CPU-minutes stay open (ci_time in signoff/pending), held by the eff bench's
-       three whole-core decks
+     - CI on a clean clone of c14288c took 24.3 minutes on 8 cores and 145.4 minutes of
+       signoff CPU (56.0 and 356.6 at 94ea584 on an earlier machine, which ran the unchanged
+       osc and deadtime benches at about half this speed; 115 minutes at 765264f, 120.6 at
+       05111b9): the code register in seven nine-device ag_lat on one ph2 inverter in place
+       of sg13g2_dlhrq_1 (14% less CPU for the eff bench at tt), hyst and trip decks at
+       10 and 20 ns steps and the ls deck at 20 ns, the eff bench's oscillator codes 1 and 2
+       run only when code 3 could reach the window (simulation-cost note); before that, code
+       latches in place of flip-flops, shorter hyst, main, wake, ctrl, osc, deadtime and ls
+       runs, the planted comparator fault aimed at a nominal row, ls_flip judged in ag_ls
+       alone, and the drawn cells' configurations started once the whole-core runs leave
+       cores idle (started beside them at nice 19, ag_nov's bench passed its 30-minute
+       time-out in the CI run of f6f2362; Makefile)
      - CI's bench wall and CPU times, printed by `make test`
 
 Benches that could not see their failure
@@ -227,8 +230,8 @@ judged, and a window that moved with the converter's phase. Each case below is n
        and each supply counts as max(P, 0). The ctrl deck counts its supplies the same way.
      - tests/test_waves.py (window at one phase with the falls in both orders, the unaligned
        window moving, a missing phase edge, a sinking reference); tests/test_ctrl.py (a sinking
-       VL); three perturbed eff copies at tt at 71.721, 71.721 and 71.723% (`make perturb`,
-       convergence note)
+       VL); three perturbed eff copies at tt at 71.935, 71.934 and 71.937% with the code in
+       ag_lat, 71.721, 71.721 and 71.723% before it (`make perturb`, convergence note)
    * - vsc_max_v was read only at the efficiency code, where packets are about 8 mV, while a
        bright search visits (7, 0) with packets of about 60 mV.
      - The eff bench adds a whole-core run at 600 lux, 2x, code (7, 0), whose first whole

@@ -22,18 +22,18 @@ Access, vol. 10, 2022), Sections II and III.
 ## Results
 
 Every figure below comes from the schematic netlists (the drawn cells are not yet read in
-place) and from the CI run of a clean clone at commit 94ea584 (`signoff run
+place) and from the CI run of a clean clone at commit c14288c (`signoff run
 signoff/alpine_gather.toml`, 50 fixed-seed mismatch samples where a row has them). The design
 notes in doc/notes name the runs behind each block's figures. Rows marked open are listed in
 signoff/pending with their reason.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| efficiency_typ, eff bench | ≥ 70% | 71.72 at (7, 5), 19.27 µW | | | met |
-| efficiency_corners, eff bench | ≥ 58% | 71.72 | 74.90 at (7, 6), 20.28 µW | 63.77 at (6, 5), 19.57 µW | met |
+| efficiency_typ, eff bench | ≥ 70% | 71.93 at (7, 5), 19.26 µW | | | met |
+| efficiency_corners, eff bench | ≥ 58% | 71.93 | 75.05 at (7, 6), 20.28 µW | 64.50 at (6, 5), 19.56 µW | met |
 | vsc_window_low, eff bench | ≥ 2.37 V | 2.388 | 2.386 | 2.391 | met |
 | vsc_window_high, eff bench: efficiency window, bright run | ≤ 2.63 V | 2.598, 2.651 | 2.598, 2.660 | 2.596, 2.641 | missed in the bright run (open) |
-| vh_threshold, worst of 50 samples | ≤ 30 mV | 15.4 | 20.5 | 12.1 | met |
+| vh_threshold, worst of 50 samples | ≤ 30 mV | 15.4 | 20.5 | 12.2 | met |
 | vl_threshold, worst of 50 samples | ≤ 30 mV | 19.9 | 21.7 | 18.5 | met |
 | dead_time | 3 to 30 ns | 8.95 to 9.40 | 11.25 to 11.73 | 7.88 to 8.34 | met |
 | wake_up, release in a charge and in a dump | ≤ 20 µs | 5.80, 5.79 | 8.14, 7.79 | 4.41, 4.41 | met |
@@ -44,12 +44,12 @@ signoff/pending with their reason.
 | vh_threshold_nominal, comp_wake_glitches (own rows) | ≤ 30 mV, 0 | 7.1, 0 | 11.1, 0 | 4.2, 0 | met |
 | osc_ratio_low, osc_ratio_high (own rows, DR4) | 1.34 to 1.45 | 1.379 to 1.406 | 1.380 to 1.411 | 1.376 to 1.400 | met |
 | osc_pd_hold (own row, DR9) | ±0.1 V | 0.00 | 0.00 | 0.00 | met |
-| wake_pd_in_dump, wake_dump_held, wake_vsc_held (own rows, DR9) | 0.3 to 2.5 µs, ±0.11 V, ≥ 2.37 V | 1.27, 0.00, 2.717 | 0.57, 0.00, 2.703 | 1.68, 0.00, 2.742 | met |
+| wake_pd_in_dump, wake_dump_held, wake_vsc_held (own rows, DR9) | 0.3 to 2.5 µs, ±0.11 V, ≥ 2.37 V | 1.27, 0.00, 2.716 | 0.57, 0.00, 2.703 | 1.68, 0.00, 2.742 | met |
 | logic_bench, logic_reset (Icarus) | 0 | 0, 0 | | | met |
 | tracking, model_tr, tr_monotonic | | not built | | | open |
 | flow_setup, flow_hold, flow_violations | | not built | | | open |
-| pd_current (stretch, at 85 °C) | ≤ 100 nA | 36.6 | 5.7 | 237 (power-down note) | missed at ff_hot |
-| efficiency_stretch (stretch) | ≥ 80% | 71.72 | | | missed |
+| pd_current (stretch, at 85 °C) | ≤ 100 nA | 21.6 | 4.1 | 139 (power-down note) | missed at ff_hot |
+| efficiency_stretch (stretch) | ≥ 80% | 71.93 | | | missed |
 
 The efficiency is taken over one whole DUMP period with both ends at the same converter
 phase: from the first rising edge of ph2 after one falling edge of DUMP to the first after the
@@ -60,17 +60,19 @@ sinking of what VH sources is no credit. At tt the code is (7, 5), the whole ban
 | power, one DUMP period at tt (59.67 µs) | µW |
 |---|---|
 | from the cell (VPV) | 25.47 |
-| from VDD (bias, oscillator, generator, shifters' low side, code latches) | 1.18 |
+| from VDD (bias, oscillator, generator, shifters' low side, code latches) | 1.09 |
 | from VH (VL sinks 0.20, counted as zero) | 0.21 |
-| delivered to the load and Cbuff | 19.27 |
+| delivered to the load and Cbuff | 19.26 |
 | gate drive from VSC (shifters and drivers) | 1.20 |
 | comparator from VSC | 0.39 |
-| lost in the stage (charge sharing, switches, plates) | 4.61 |
+| lost in the stage (charge sharing, switches, plates) | 4.62 |
 
 Three perturbed copies of the tt deck (initial VSC moved by a few mV, maximum step by 1 to
-3 ns) gave 71.721, 71.721 and 71.723% with this window (`make perturb` at 53f1dfa,
-convergence note); the earlier window, from one DUMP fall to the next, had spread them from
-70.8 to 72.2%. Perturbed copies at ss_cold and ff_hot have not been run with it.
+3 ns) gave 71.935, 71.934 and 71.937% with this window and the code in ag_lat (`make perturb`
+on the circuit of c14288c, convergence note), and 71.721, 71.721 and 71.723% with the
+sg13g2_dlhrq_1 latches at 53f1dfa; the earlier window, from one DUMP fall to the next, had
+spread them from 70.8 to 72.2%. Perturbed copies at ss_cold and ff_hot have not been run with
+it.
 
 The bright run (600 lux bench cell, ratio 2x, code (7, 0), the largest packet a search may
 visit, its first whole packet from 2.585 V) lifts VSC by 68 mV at tt and 76 mV at ss_cold in
@@ -80,19 +82,24 @@ work (signoff/pending).
 The eff bench picks the code from block runs: it fits the bank's capacitance and the stage's
 fast-switching-limit resistance from stage runs at two frequencies, and averages the power
 over Cbuff's charge from VL to VH (converter note). Its predictions came within 0.2% of the
-whole core at tt (19.30 against 19.27 µW), 1.4% at ss_cold (20.57 against 20.28 µW) and 1.1%
-at ff_hot (19.78 against 19.57 µW).
+whole core at tt (19.30 against 19.26 µW), 1.4% at ss_cold (20.57 against 20.28 µW) and 1.1%
+at ff_hot (19.78 against 19.56 µW).
 
 The whole-core benches (eff, main, wake) run with a tighter truncation-error control,
 `option method=gear reltol=1e-4 trtol=0.3`, because with ngspice's default a Newton
 iteration at a fast oscillator edge that is no breakpoint can end in NaN and stop the run
-(doc/notes/convergence.md). A whole-core run at tt costs from about 7 s of CPU per simulated µs (main, code (7, 2)) to
-33 s (eff, code (7, 5)).
-`.ci/run` on a clean clone of 94ea584 took 56.0 minutes on 8 cores, and signoff's CPU time
-was 356.6 minutes in all (alpine_gather 330.3, of it the eff bench 157.4, whose three
-whole-core decks of about 66 µs each set the run's length). It ended in SIGNOFF OPEN for
-alpine_gather and SIGNOFF PASS for each drawn cell. The 30-minute aim and the 300 minutes of
-CPU are not met (ci_time in signoff/pending).
+(doc/notes/convergence.md). Nearly all of a whole-core run's CPU goes to evaluating the
+kit's devices at the time points that cluster at each phase edge, so the cost goes with the
+edges simulated and the devices in the deck (simulation-cost note). The eff bench at tt took
+1253 s of CPU in all and 16.9 minutes (`signoff sim`, schematic, the circuit of c14288c).
+`.ci/run` on a clean clone of c14288c took 24.3 minutes on 8 cores, and signoff's CPU time
+was 145.4 minutes in all (alpine_gather 134.7, of it the eff bench 65.3, whose longest run
+took 22.4 minutes and set the run's length). It ended in SIGNOFF OPEN for alpine_gather and
+SIGNOFF PASS for each drawn cell. The same run of 94ea584 took 56.0 and 356.6 minutes on an
+earlier machine; there the osc and deadtime benches, which this change left as they were,
+took 19 and 24 minutes of CPU against 9.1 and 11.9 here, so this machine runs the same work
+about twice as fast; the rest of the drop, about a sixth of the CPU, is the code register,
+the small decks' steps and the eff bench's oscillator runs (simulation-cost note).
 
 ## Blocks
 
@@ -118,12 +125,12 @@ The four drawn cells are Magic Tcl scripts in layout/ (`make layout`), each plac
 devices and wiring them itself. Each has a configuration of its own, of kind analog, that
 runs the kit's DRC, LVS against the xschem netlist, a capacitance-only extraction and one row
 on the extracted cell at the three corners (full `signoff run` of each configuration, in the CI
-run of a clean clone at 94ea584; extracted layout):
+run of a clean clone at c14288c; extracted layout):
 
 | cell | area | configuration and row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | ag_sw | 1908 µm² | signoff/ag_sw.toml, largest cell-side on-resistance ≤ 400 Ω | 332.7 | 363.2 | 332.8 |
-| ag_ls | 92.9 µm² | signoff/ag_ls.toml, ls_flip ≤ 75% of VDD, worst of 50 samples (10 µs ramps) | 53.5 | 61.3 | 54.1 |
+| ag_ls | 92.9 µm² | signoff/ag_ls.toml, ls_flip ≤ 75% of VDD, worst of 50 samples (10 µs ramps, 20 ns steps) | 53.5 | 61.3 | 54.2 |
 | ag_drv | 28.4 µm² | signoff/ag_drv.toml, slower edge into G1 ≤ 3 ns | 1.156 | 1.259 | 1.105 |
 | ag_nov | 702 µm² | signoff/ag_nov.toml, shortest dead time at its outputs ≥ 7 ns | 12.30 | 16.08 | 10.64 |
 

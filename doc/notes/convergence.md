@@ -130,7 +130,10 @@ the first after the next, and counts a sinking supply as zero. Three copies of t
 code (7, 5) with that window (`PERTURB_DECKS=eff PERTURB_JOBS=3 make perturb CORNER=tt`,
 commit 53f1dfa, schematic netlists, code held in latches) reached their end and gave 71.721,
 71.721 and 71.723% (19.266 to 19.267 µW over 59.67 µs), each copy about 20 minutes of CPU.
-The base deck of the same commit gave 71.720%. No copy at ss_cold or ff_hot has run with this
+The base deck of the same commit gave 71.720%. With the code in seven ag_lat (the circuit of
+c14288c, the same command) the three copies reached their end at 71.935, 71.934 and 71.937%
+(19.260 to 19.261 µW over 59.67 µs), 16 to 17 minutes each side by side, against 71.933% for
+the base deck in the CI run of c14288c. No copy at ss_cold or ff_hot has run with this
 window.
 
 The main deck (ending with its second dump, code step at 15 µs) and the wake deck (power-down
@@ -138,4 +141,8 @@ held 30 µs) as they now run had three copies each at tt
 (`PERTURB_DECKS="main wake" PERTURB_JOBS=3 make perturb CORNER=tt`, commit cd028cb,
 schematic netlists). All six reached their end. Each main copy counted 2 dumps, in 15 to 17
 minutes each beside two others. Each wake copy gave t_wake_us 5.794, against 5.797 and 5.794
-for the base deck in the CI run of 94ea584. No main or wake copy has run at ss_cold or ff_hot.
+for the base deck in the CI run of 94ea584. With the code in seven ag_lat (circuit of c14288c,
+`PERTURB_DECKS="main wake" PERTURB_JOBS=6 make perturb CORNER=tt`) all six reached their end
+again: each main copy counted 2 dumps in 6.5 to 6.8 minutes, and the wake copies gave
+t_wake_us 5.794, 5.793 and 5.794, six runs side by side. No main or wake copy has run at
+ss_cold or ff_hot.

@@ -3,9 +3,8 @@
 In power-down every block is held in a defined state: the oscillator stops low, ag_nov holds
 both phases low, the comparator holds DUMP low and its reference at VH, and PD clears the
 seven ag_lat that hold the code. The remaining current is leakage. The pd bench measures it on
-the whole core at 85 °C. With the code in seven ag_lat it reads 139 nA at ff_hot (1.3 V) and
-21.6 nA at tt (`signoff sim signoff/alpine_gather.toml pd` at each of the two corners,
-schematic, the commit that brought ag_lat). With seven sg13g2_dlhrq_1 it read 237 nA at
+the whole core at 85 °C. With the code in seven ag_lat it reads 139 nA at ff_hot (1.3 V), 21.6 nA
+at tt and 4.1 nA at ss_cold (CI run of c14288c, schematic). With seven sg13g2_dlhrq_1 it read 237 nA at
 ff_hot, 36.6 nA at tt and 5.7 nA at ss_cold (commit 913ff05), and with the seven
 sg13g2_dfrbp_1 flip-flops that held the code before, 280, 43 and 6.5 nA, all against the
 100 nA stretch row.

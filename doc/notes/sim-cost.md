@@ -75,6 +75,26 @@ corners reached their end (`signoff sim signoff/ag_ls.toml ls` at each corner, e
 The osc deck gained nothing from a coarser ceiling (period/400 to period/100: 200 to 192 s,
 frequencies within 0.02%): its steps are set by the ring's edges, so it keeps period/400.
 
+## The eff bench's oscillator runs
+
+The eff bench ran all eight oscillator codes to pick its code, and codes 1 and 2 alone are 55
+of the 159 µs that the eight simulate. No code at their frequencies can be picked when code 3
+cannot reach the window even with the whole bank, since a lower frequency gives less power;
+so the bench runs codes 0 and 3 to 7 and the other two only when code 3 could reach it. In
+the CI run of c14288c code 3 gave at most 10.15, 7.67 and 12.35 µW at tt, ss_cold and ff_hot,
+and the bench picked the same codes as before.
+
+## CI with these changes
+
+`.ci/run` on a clean clone of c14288c took 24.3 minutes on 8 cores, with 145.4 minutes of
+signoff CPU: eff 65.3, main 21.9, deadtime 11.9, wake 11.8, hyst 9.5, osc 9.1, ag_ls 8.1
+(bench CPU from `make test`). The CI run of 94ea584 (56.0 and 356.6 minutes) was on an earlier
+machine: there the osc and deadtime benches, which these changes left as they were, took 19.4
+and 24.0 minutes of CPU, 2.1 and 2.0 times what they took here. So on this machine the same
+work runs about twice as fast, and the changes above take about a sixth off the rest; on a
+machine as slow as that one, the same ratio puts this CI at about 300 CPU minutes and 50
+minutes (an estimate, not a run).
+
 ## What was not changed
 
 - The solver settings of the whole-core decks stay as the convergence note gives them;
