@@ -91,7 +91,8 @@ iteration at a fast oscillator edge that is no breakpoint can end in NaN and sto
 (doc/notes/convergence.md). Nearly all of a whole-core run's CPU goes to evaluating the
 kit's devices at the time points that cluster at each phase edge, so the cost goes with the
 edges simulated and the devices in the deck (simulation-cost note). The eff bench at tt took
-1253 s of CPU in all and 16.9 minutes (`signoff sim`, schematic, the circuit of c14288c).
+1253 s of CPU in all and 16.9 minutes (`signoff sim`, schematic, the circuit of c14288c, with
+all eight oscillator codes run).
 `.ci/run` on a clean clone of c14288c took 24.3 minutes on 8 cores, and signoff's CPU time
 was 145.4 minutes in all (alpine_gather 134.7, of it the eff bench 65.3, whose longest run
 took 22.4 minutes and set the run's length). It ended in SIGNOFF OPEN for alpine_gather and

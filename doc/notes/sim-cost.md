@@ -42,7 +42,8 @@ clearing NMOS (0.3 µm) and the pass gate each drive several times its current.
 
 The six ran side by side with two other runs. The whole eff bench at tt (`signoff sim
 signoff/alpine_gather.toml eff --corner tt`, schematic) took 1464 s of CPU and 20.7 minutes
-with the latches of f5bc097, and 1253 s and 16.9 minutes with ag_lat. Its efficiency went
+with the latches of f5bc097, and 1253 s and 16.9 minutes with ag_lat, both running all
+eight oscillator codes. Its efficiency went
 from 71.72 to 71.93%, since VDD now gives 1.094 µW instead of 1.179 µW: the latches' own
 clock inverters no longer switch at every ph2 edge. The same change lowered the power-down
 current at 85 °C from 36.6 to 21.6 nA at tt and from 237 to 139 nA at ff_hot (pd bench,
