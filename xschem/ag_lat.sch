@@ -16,7 +16,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l1 lab=D}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=Q}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=G}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {pass gate: D reaches Q in well under a ns while ph2 is high} 40 -50 0 0 0.2 0.2 {}
+T {pass gate: Q follows D while ph2 is high; Q drives only two small gates and the shifter input} 40 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MPT l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 30 0 0 {name=l5 lab=Q}
 C {lab_pin.sym} 220 -30 0 0 {name=l6 lab=D}
@@ -28,7 +28,7 @@ C {lab_pin.sym} 420 30 0 0 {name=l9 lab=VSS}
 C {lab_pin.sym} 420 -30 0 0 {name=l10 lab=Q}
 C {lab_pin.sym} 380 0 0 0 {name=l11 lab=R}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=VSS}
-T {clear in power-down: four times the two-high keeper stack} 440 -50 0 0 0.2 0.2 {}
+T {clear in power-down: four times the width of the keeper's two-high stack} 440 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 0 {name=l13 lab=QB}
 C {lab_pin.sym} 620 -30 0 0 {name=l14 lab=VDD}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 1220 30 0 0 {name=l25 lab=Q}
 C {lab_pin.sym} 1220 -30 0 0 {name=l26 lab=F1}
 C {lab_pin.sym} 1180 0 0 0 {name=l27 lab=G}
 C {lab_pin.sym} 1220 0 0 0 {name=l28 lab=VDD}
-T {minimum, so the clear and the pass gate win at once} 1240 -50 0 0 0.2 0.2 {}
+T {minimum, so the clear and the pass gate each drive several times its current} 1240 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MNF2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 30 0 0 {name=l29 lab=F2}
 C {lab_pin.sym} 1420 -30 0 0 {name=l30 lab=Q}
