@@ -16,7 +16,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/ag_*.tcl))
 CORNER ?= tt
 
-.PHONY: all setup netlist layout plots test pytest signoff sim ron perturb crossings clean
+.PHONY: all setup netlist layout synth cosim flow plots curves test pytest signoff sim ron perturb crossings clean
 
 all: netlist
 
@@ -46,6 +46,36 @@ build/layout/%.mag: layout/%.tcl layout/common.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 </dev/null
 	@test -s $@ -a -s build/layout/$*.gds || { echo "layout/$*.tcl wrote no $@ or GDS (see build/layout/$*.log)"; exit 1; }
 
+# the search's gate-level netlist from the flow's own synthesis step, for ag_top
+synth: build/synth/ag_search.v
+
+build/synth/ag_search.v: rtl/ag_search.sv $(wildcard flow/*)
+	rm -rf build/synth
+	flow/run.sh build/synth/orfs synth
+	cp build/synth/orfs/results/ihp-sg13g2/ag_search/base/1_2_yosys.v $@
+
+# gate-level search for ag_top in Icarus: the flow's synthesis, or another netlist given as
+# SEARCH_NETLIST=...; the image is rebuilt on every call, since that path can change
+SEARCH_NETLIST ?= build/synth/ag_search.v
+STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+
+cosim: $(SEARCH_NETLIST) build/cosim/sg13g2_stdcell.v
+	iverilog -g2012 -s ag_search_cosim -o build/cosim/ag_search.vvp tb/ag_search_cosim.v \
+	  $(SEARCH_NETLIST) build/cosim/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg13g2_udp.v
+
+# Icarus cannot compile the kit models' ifnone edge paths, so their specify blocks, which
+# hold only zero delays and timing checks, are dropped, and the delayed_* nets that the
+# checks would drive are tied to their pins
+build/cosim/sg13g2_stdcell.v: $(STDCELL_VERILOG)/sg13g2_stdcell.v
+	@mkdir -p build/cosim
+	sed -e '/^\s*specify\s*$$/,/^\s*endspecify\s*$$/d' \
+	  -e '/^\s*wire delayed_/s/delayed_\([A-Za-z0-9_]*\)/& = \1/g' $< > $@
+
+# the whole OpenROAD flow into build/flow, for looking at the layout outside signoff
+flow:
+	rm -rf build/flow
+	flow/run.sh build/flow
+
 # layout pictures for the datasheet, from the GDS each script writes beside its .mag, with
 # the first Python that has KLayout's module; without one, the klayout package goes into
 # the virtual environment
@@ -55,8 +85,12 @@ plots: setup layout
 	@test -n "$(KLAYOUT_PYTHON)" || $(PYTHON) -m pip install -q klayout
 	$(or $(KLAYOUT_PYTHON),$(PYTHON)) layout/plot.py $(notdir $(basename $(LAYOUTS)))
 
+# datasheet curves from the model bench's run at one corner of the last signoff run
+curves: setup
+	$(PYTHON) doc/plot_curves.py build/signoff/alpine_gather/spec/model/$(CORNER)
+
 # the whole test: measurement tests, then every sign-off configuration
-test: setup netlist layout
+test: setup netlist layout cosim
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory signoff
 
@@ -99,8 +133,8 @@ signoff:
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-# the main job: the whole circuit from the bench cell at 300 lux
-sim: setup netlist
+# the main job: ag_top from the bench cell at 600 lux in 2x, search held at its reset code
+sim: setup netlist cosim
 	signoff sim signoff/alpine_gather.toml main --corner $(CORNER) --samples 0
 	@mkdir -p doc/plots
 	cp build/signoff/alpine_gather.sim.main/spec/main/$(CORNER)/main.png doc/plots/main_$(CORNER).png
@@ -112,7 +146,7 @@ ron: netlist
 
 # perturbed copies of the whole-core decks at one corner, recorded outside CI
 PERTURB_CELLS := "ag_bias", "ag_comp", "ag_osc", "ag_nov", "ag_ls", "ag_drv", "ag_sw", "ag_capbank", "ag_lat"
-perturb: setup netlist
+perturb: setup netlist cosim
 	@mkdir -p build/dev
 	@printf '%s\n' 'include = "signoff/alpine_gather.toml"' 'name = "perturb"' '' '[[bench]]' \
 	  'name = "perturb"' 'command = "python3 benches/perturb.py"' \

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures and plot of the main run: DUMP pulses, T_R, delivered power, VSC and VPV."""
+"""Figures and plot of the main run: DUMP pulses, T_R, delivered power and the held search."""
 
 import os
 import sys
@@ -14,13 +14,38 @@ from measure.waves import (MeasureError, crossings, dump_high_times, dump_period
                            read_raw)
 
 LOAD_A = 100e-6
+CAP_LINES = [f"v(xdut.c{bit})" for bit in range(7)]
+FREQ_LINES = [f"v(xdut.f{bit})" for bit in range(3)]
+TRACES = ["v(vsc)", "v(pv)", "v(dump)", "v(busy)", "v(rst_n)"] + CAP_LINES + FREQ_LINES
+
+
+def search_state(waves, vdd):
+    """BUSY and the code at ag_core's inputs from the reset release to the end of the run.
+
+    busy_high is 1 when BUSY stays above half the supply throughout. code_c is the highest
+    count of capacitance lines above half the supply at any sample, code_f the highest
+    oscillator code, and code_max_v the highest level on any code line.
+    """
+    time = waves["time"]
+    releases = crossings(time, waves["v(rst_n)"], vdd / 2, +1)
+    if not len(releases):
+        raise MeasureError("RST_N is never released")
+    after = time >= releases[0]
+    if after.sum() < 2:
+        raise MeasureError("the record ends at the reset release")
+    cap = np.array([waves[name][after] for name in CAP_LINES])
+    freq = np.array([waves[name][after] for name in FREQ_LINES])
+    weights = (1 << np.arange(3))[:, None]
+    return {"busy_high": int(waves["v(busy)"][after].min() > vdd / 2),
+            "code_c": int((cap > vdd / 2).sum(axis=0).max()),
+            "code_f": int(((freq > vdd / 2) * weights).sum(axis=0).max()),
+            "code_max_v": float(max(cap.max(), freq.max()))}
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    waves = read_raw(folder / "main.raw", ["v(vsc)", "v(pv)", "v(dump)", "v(xdut.ph2)",
-                                           "v(xdut.ce5)", "v(xdut.ce6)"])
+    waves = read_raw(folder / "main.raw", TRACES)
     time = waves["time"]
     edges, periods = dump_periods(time, waves["v(dump)"], vdd / 2)
     highs = dump_high_times(time, waves["v(dump)"], vdd / 2)
@@ -31,22 +56,12 @@ def main():
         print(f"p_load_uw = {LOAD_A * 2.5 * highs[-1] / t_r * 1e6:.3f}")
     print(f"vpv_end_v = {waves['v(pv)'][-1]:.4f}")
     print(f"vsc_max_v = {waves['v(vsc)'].max():.4f}")
-    print(f"code_edges_outside_ph2 = {code_edges_outside_ph2(time, waves, vdd)}")
+    state = search_state(waves, vdd)
+    print(f"busy_high = {state['busy_high']}")
+    print(f"code_c = {state['code_c']}")
+    print(f"code_f = {state['code_f']}")
+    print(f"code_max_v = {state['code_max_v']:.4f}")
     plot(folder / "main.png", time, waves, os.environ.get("SIGNOFF_CORNER", ""))
-
-
-def code_edges_outside_ph2(time, waves, vdd):
-    """Edges of the retimed capacitance code that fall where ph2 is low (DR5)."""
-    edges = []
-    for name in ("v(xdut.ce5)", "v(xdut.ce6)"):
-        edges.extend(crossings(time, waves[name], vdd / 2, +1))
-        edges.extend(crossings(time, waves[name], vdd / 2, -1))
-    # the code settles within a few ns of the first ph2 after the release at 1 us
-    settled = [t for t in edges if t > 5e-6]
-    if not settled:
-        raise MeasureError("the capacitance code never changed")
-    ph2 = np.interp(settled, time, waves["v(xdut.ph2)"])
-    return int(np.sum(ph2 < vdd / 2))
 
 
 def plot(path, time, waves, corner):
@@ -61,7 +76,8 @@ def plot(path, time, waves, corner):
         axis.plot(micro, waves[name], linewidth=0.8)
         axis.set_ylabel(label)
         axis.grid(True, linewidth=0.3)
-    axes[0].set_title(f"ag_core from the bench cell at 300 lux, code (7, 2) then (5, 2), {corner} (schematic)")
+    axes[0].set_title(f"ag_top from the bench cell at 600 lux, 2x, search held at code (0, 0), "
+                      f"{corner} (schematic)", fontsize=9)
     axes[-1].set_xlabel("time (us)")
     figure.tight_layout()
     figure.savefig(path)

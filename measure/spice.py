@@ -73,3 +73,17 @@ def deck_body(path):
     """A project deck without its title line and .end, to run on another header."""
     lines = Path(path).read_text().splitlines()
     return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
+
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (120f, 4.7meg, 1e-9) as a float."""
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise SimulationError(f"'{text}' is no SPICE number")
+    scale = SCALE[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale

@@ -238,9 +238,9 @@ module ag_search (
           end
 
         MULTIPLY: begin
-          new_by_best  <= (new_by_best << 1) + (best_dump[bit_index] ? 2*COUNT_BITS'(period_count) : '0);
-          best_by_new  <= (best_by_new << 1) + (dump_count[bit_index] ? 2*COUNT_BITS'(best_period) : '0);
-          dump_product <= (dump_product << 1) + (dump_count[bit_index] ? 2*COUNT_BITS'(best_dump) : '0);
+          new_by_best  <= (new_by_best << 1) + (best_dump[bit_index] ? (2*COUNT_BITS)'(period_count) : '0);
+          best_by_new  <= (best_by_new << 1) + (dump_count[bit_index] ? (2*COUNT_BITS)'(best_period) : '0);
+          dump_product <= (dump_product << 1) + (dump_count[bit_index] ? (2*COUNT_BITS)'(best_dump) : '0);
           bit_index    <= bit_index - 1'b1;
           if (bit_index == '0) begin
             state     <= SCALE;

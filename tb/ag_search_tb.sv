@@ -408,8 +408,9 @@ module ag_search_tb;
     report("dim_all_saturated", locked && lock_cap == 7 && lock_freq == 0 && visits == 8,
            {lock_text(), ";", path_text()});
 
-    // Dim light, the first counts saturated and later ones valid
-    set_light(85.0, 1'b0);
+    // Dim light, the first counts saturated and later ones valid. With the model's tt block
+    // figures, (0,0) and (1,0) saturate at 100 lux and (2,0) is valid; at 85 lux all do.
+    set_light(100.0, 1'b0);
     trigger_pulse();
     wait_lock();
     check_best("dim_first_saturated_best");

@@ -118,9 +118,8 @@ the small decks' steps and the eff bench's oscillator runs (simulation-cost note
 | ag_conv | SPICE | ag_sw, both banks, a shifter and drivers per phase, static shifters for the code |
 | ag_core | SPICE | ag_conv, clocking, comparator, bias, and the capacitance code held in seven ag_lat while ph2 is low |
 | ag_search | SystemVerilog | synchronisers, T_R and dump-time counters, arbiter, FSM, clock gate |
-| ag_model | SystemVerilog | real-number environment: bench cell, packet-by-packet converter, Cbuff, comparator, load |
-
-ag_top (ag_core with the synthesised search) comes with the model and the flow.
+| ag_model | SystemVerilog | real-number model: bench cell, packet-by-packet converter, Cbuff, comparator, load, fed by block runs of one corner (model note) |
+| ag_top | SPICE | ag_core with the gate-level ag_search run by Icarus through d_cosim, inputs through adc_bridge at VDD/2, outputs through dac_bridge and 4 kΩ |
 
 The four drawn cells are Magic Tcl scripts in layout/ (`make layout`), each placing kit
 devices and wiring them itself. Each has a configuration of its own, of kind analog, that
@@ -161,7 +160,11 @@ everything that failed is listed in signoff/pending.
 
 | command | what it does |
 |---|---|
-| `make sim` | set-up, netlists, then the whole core from the bench cell at 300 lux at tt, pulsing DUMP, charging Cbuff from VL to VH and pulsing it again, with a plot of VSC, VPV and DUMP in doc/plots/main_tt.png (about 10 minutes on one core) |
+| `make sim` | set-up, netlists, the search's gate-level image, then ag_top from the bench cell at 600 lux in 2x at tt with the search held at its reset code, pulsing DUMP, charging Cbuff from VL to VH and pulsing it again, with a plot of VSC, VPV and DUMP in doc/plots/main_tt.png (about 5 minutes on one core) |
+| `make synth` | the search's gate-level netlist from the OpenROAD flow's own Yosys step, into build/synth/ag_search.v (seconds) |
+| `make cosim` | that netlist (or SEARCH_NETLIST=...) with the kit's cell models and tb/ag_search_cosim.v, compiled by Icarus into build/cosim/ag_search.vvp for ag_top |
+| `make flow` | the whole OpenROAD flow on ag_search into build/flow, for looking at the layout outside signoff (about 3 minutes on two cores) |
+| `make curves` | the model's datasheet curves in doc/plots, from the model bench's run of the last `signoff run` (CORNER=tt by default) |
 | `make test` | set-up, netlists, layouts, the measurement tests (pytest), then `signoff run` on every configuration in signoff/ (alpine_gather first, each drawn cell's once the whole-core runs leave three cores idle), each bench's wall and CPU time, each configuration's CPU time with their total, and the pending list; `.ci/run` calls it |
 | `make ron` | switch on-resistance over the cell range (DR6), recorded outside CI |
 | `make perturb CORNER=tt` | perturbed copies of the whole-core decks (initial VSC moved by a few mV, maximum step by 1 to 3 ns), which must all reach their end; recorded outside CI |
@@ -174,20 +177,22 @@ since the system Python may be externally managed) and installs the packages of
 requirements.txt into it. Every make target puts build/venv/bin first on PATH, so the benches'
 python3 is that one. Raw files are read with spicelib, a maintained reader of SPICE raw files,
 rather than with a parser of our own. The kit is expected under PDK_ROOT (default /opt/pdk),
-with ngspice 45, xschem, Magic, Icarus Verilog, Yosys, patch (for the planted faults) and GNU
-time (for the CPU times) on the path; `.ci/run` installs make, patch, time and python3-venv
-where apt is available.
+with ngspice 45 and its Icarus shim for d_cosim (ivlng.so and ivlng.vpi), xschem, Magic,
+Icarus Verilog, Yosys, OpenROAD-flow-scripts under FLOW_HOME, KLayout (for the flow's DRC and
+LVS), patch (for the planted faults) and GNU time (for the CPU times) on the path; `.ci/run`
+installs make, patch, time and python3-venv where apt is available.
 
 ## Layout of the tree
 
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells, one schematic each |
-| spice/ | ag_conv and ag_core |
-| rtl/, model/, tb/ | the search, the real-number model and their testbenches |
+| spice/ | ag_conv, ag_core and ag_top |
+| rtl/, model/, tb/ | the search, the real-number model, their testbenches and the d_cosim wrapper |
 | benches/ | ngspice decks and bench scripts, one per row, and the bench cell |
 | measure/ | measurement code used by the bench scripts |
 | tests/ | pytest; tests/cases holds inputs written here, tests/faults the planted faults |
 | layout/ | one Magic script a drawn cell, and the picture script |
 | signoff/ | locked limits, the configurations and the pending list |
-| doc/ | design review, design notes, plots |
+| flow/ | OpenROAD flow configuration, constraints and scripts for ag_search |
+| doc/ | datasheet, design review, design notes, plots and the script of the model's curves |
