@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from measure.blocks import (LEVELS, OPTIONS, SUPPLIES, VPV, code_sources,  # noqa: E402
+from measure.blocks import (CELL_CORE, LEVELS, OPTIONS, SUPPLIES, VPV, code_sources,  # noqa: E402
                             comparator_power, oscillator_table, stage_fit)
 from measure.spice import Corner, SimulationError, figures, run_deck  # noqa: E402
 from measure.waves import (MeasureError, crossings, efficiency, read_raw,  # noqa: E402
@@ -85,13 +85,7 @@ write {raw} v(vsc) v(vpv) v(dump) v(xdut.ph2) i(vpv) i(vdd) i(vvh) i(vvl) i(vsca
 
 BRIGHT = """
 * whole core from the bench cell at 600 lux, ratio 2x, code ({c}, {f}), from just below VH
-Xcell vpv 0 pv_cell lux=600
-Cin vpv 0 10n
-""" + SUPPLIES + """Vrsel rsels 0 {vdd}
-Rrsel rsels rsel 1k
-{codes}
-Xdut vpv vsc vsca vscd vdd 0 vh vl pd rsel f0 f1 f2 c0 c1 c2 c3 c4 c5 c6 dump ag_core
-
+""" + CELL_CORE + """
 * DUMP-high time, 1 V a microsecond: the run ends 1 us into the first dump
 Bdumped 0 dumped i = 1u*(v(dump) > {vdd}/2 ? 1 : 0)
 Cdumped dumped 0 1p
@@ -211,8 +205,8 @@ def bright_run(corner, c, f, vpv, period):
     release of the bench hold on.
     """
     raw = corner.folder / f"eff_bright_{c}_{f}.raw"
-    body = BRIGHT.format(c=c, f=f, vpv=f"{vpv:.4f}", vdd=corner.vdd, vh=VH, vl=VL,
-                         load=LOAD_A, codes=code_sources(c, f, corner.vdd),
+    body = BRIGHT.format(c=c, f=f, lux=600, rsel=corner.vdd, vpv=f"{vpv:.4f}", vdd=corner.vdd,
+                         vh=VH, vl=VL, load=LOAD_A, codes=code_sources(c, f, corner.vdd),
                          vsc0=BRIGHT_VSC0, stop=20e-6 + 3 * period, raw=raw,
                          options=OPTIONS, max_step="20n")
     run_deck(corner, f"eff_bright_{c}_{f}", body, LEVELS + [PV_CELL], timeout=None)

@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from measure.blocks import (LEVELS, OPTIONS, SUPPLIES, code_sources, oscillator_table,  # noqa: E402
-                            stage_fit, trip_figures)
+from measure.blocks import (CELL_CORE, LEVELS, OPTIONS, code_sources,  # noqa: E402
+                            oscillator_table, stage_fit, trip_figures)
 from measure.spice import (Corner, SimulationError, deck_body, figures, run_deck,  # noqa: E402
                            spice_number)
 from measure.waves import MeasureError, crossings, read_raw  # noqa: E402
@@ -22,7 +22,7 @@ from measure.waves import MeasureError, crossings, read_raw  # noqa: E402
 # light levels with the ratio that RSEL selects there
 LIGHTS = ((150, False), (300, False), (450, False), (600, True))
 # the whole-core T_R run: light, 2x, capacitance code, oscillator code
-TR_CASE = (300, False, 7, 2)
+TR_CASE = (450, False, 7, 4)
 PV_CELL = ROOT / "benches" / "pv_cell.spice"
 # The stage runs for the bank's capacitance hold the cell at the middle of the 3x range. At
 # 0.9 V the stack drives VSC with only 0.2 V, and the plates' charge is a tenth of a packet.
@@ -60,7 +60,8 @@ def switch_resistances(corner):
         table.setdefault(vpv, []).append(dict(zip(("s1", "s2", "s3", "s5", "s6", "s7", "s8"), values)))
     units = [value for name, value in figures(log) if name == "r_unit_ohm"]
     if sorted(table) != [0.9, 1.15, 1.3, 1.4] or any(len(rows) != 2 for rows in table.values()):
-        raise SimulationError(f"ron deck printed resistances at {sorted(table)}, expected four cell levels twice")
+        raise SimulationError(f"ron deck printed resistances at {sorted(table)}, "
+                              "expected four cell levels twice")
     if len(units) != 16:
         raise SimulationError(f"ron deck printed {len(units)} unit resistances, expected 16")
 
@@ -217,13 +218,7 @@ def cell_mpp(lux):
 
 TR_DECK = """
 * whole core from the bench cell at {lux} lux, ratio {ratio}, code ({c}, {f}), for one T_R
-Xcell vpv 0 pv_cell lux={lux}
-Cin vpv 0 10n
-""" + SUPPLIES + """Vrsel rsels 0 {rsel}
-Rrsel rsels rsel 1k
-{codes}
-Xdut vpv vsc vsca vscd vdd 0 vh vl pd rsel f0 f1 f2 c0 c1 c2 c3 c4 c5 c6 dump ag_core
-
+""" + CELL_CORE + """
 * DUMP-high time, 1 V a microsecond; low time after the first dump; high time after that.
 * The run stops at the second DUMP fall, so it holds one whole period from VL to VL.
 Bdumped 0 dumped i = 1u*(v(dump) > {vdd}/2 ? 1 : 0)
@@ -275,9 +270,19 @@ def main():
         print(f"model parameter {name}: {value:.5g}")
 
     image = compile_model(folder)
-    jobs = [(lux, ratio_2x, mode) for lux, ratio_2x in LIGHTS for mode in ("sweep", "search")]
+
+    # The whole-core T_R run starts from the model's state at its light and code, so that
+    # sweep comes first; the run then goes on beside the other model runs.
+    lux, ratio_2x, c, f = TR_CASE
+    first = (lux, ratio_2x, "sweep")
+    logs = {first: run_model(image, folder, *first)}
+    row = parse_sweep(logs[first])[(c, f)]
+    jobs = [(light, ratio, mode) for light, ratio in LIGHTS for mode in ("sweep", "search")
+            if (light, ratio, mode) != first]
     with ThreadPoolExecutor(4) as pool:
-        logs = dict(zip(jobs, pool.map(lambda job: run_model(image, folder, *job), jobs)))
+        core = pool.submit(transistor_tr, corner, lux, ratio_2x, c, f, row["vpv"], row["tr"])
+        logs.update(zip(jobs, pool.map(lambda job: run_model(image, folder, *job), jobs)))
+        tr_core, vpv_core = core.result()
 
     tracks, cells, errors, all_errors = [], [], 0, 0
     sweeps = {}
@@ -306,9 +311,6 @@ def main():
         print(f"search_{lux}_ms = {search_ms:.2f}")
 
     # one whole-core T_R against the model's at the same light and code
-    lux, ratio_2x, c, f = TR_CASE
-    row = sweeps[lux][(c, f)]
-    tr_core, vpv_core = transistor_tr(corner, lux, ratio_2x, c, f, row["vpv"], row["tr"])
     print(f"tr_model_us = {row['tr']:.4f}")
     print(f"tr_core_us = {tr_core:.4f}")
     print(f"tr_vpv_model_v = {row['vpv']:.4f}")

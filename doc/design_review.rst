@@ -26,15 +26,19 @@ test or run covers the fault and whether it exists in this tree.
        step. The oscillator's adjacent ratio stays within 1.34 to 1.45 at every corner. Back-off
        after a frequency step returns to (7, f − 1).
      - logic bench case with the optimum at f ≥ 2, C·f checked along the path (exists);
-       oscillator ratios in the osc bench at every corner (exists); model at 450 and 600 lux
-       (not yet, ag_model bench)
+       oscillator ratios in the osc bench at every corner (exists); model bench, locking at
+       f = 3 to 6 at 450 and 600 lux with 98.4 to 100% tracking at every corner (CI run of
+       4678bb7, model); planted fault search_bank_restart (c = 0 after a frequency step) fails
+       the logic bench
    * - DR2
      - A fixed-ratio converter pulls VPV below the cell's MPP, so cell power at lock is 88 to 92%
        of the MPP even with a perfect search.
      - high
      - Tracking is delivered power at the locked code over the best of all 64 codes, the
        quantity T_R measures. The cell-side ratio is printed beside it and gates nothing.
-     - model bench sweeping all 64 codes per light level and corner (not yet)
+     - model bench sweeping all 64 codes per light level and corner; tracking 99.18, 99.32
+       and 98.44% at tt, ss_cold and ff_hot, cell-side ratio printed beside it (CI run of
+       4678bb7, model)
    * - DR3
      - Charge arrives in ph2 packets, so every T_R is a whole number of switching periods
        (3 to 10 at 600 lux), and a narrow tie band stops the search on a rising slope.
@@ -43,7 +47,9 @@ test or run covers the fault and whether it exists in this tree.
        periods of the lower frequency of the two codes plus one count. ag_model moves charge
        packet by packet with the oscillator's phase free against CLK.
      - logic bench case with counts dithered by one switching period (exists); transistor T_R
-       run at 600 lux and model runs over phase seeds (not yet)
+       run at 600 lux and model runs over phase seeds (not yet); the model bench moves charge
+       packet by packet with the phase free against CLK and compares its T_R with a
+       whole-core run at 300 lux within 0.99 to 3.88% (CI run of 4678bb7)
    * - DR4
      - A binary capacitor bank at constant current gives linear period steps (ratios 1.15 to
        2.29), which breaks DR1's wrap and leaves no code near 20 µW at 0.9 V.
@@ -116,8 +122,9 @@ test or run covers the fault and whether it exists in this tree.
      - high
      - Open. The lever (raising the lowest oscillator frequencies, or splitting each bank in
        two halves in antiphase) is to be chosen with the model.
-     - model bench printing VSC's peak along every search path (not yet, listed in
-       signoff/pending)
+     - model bench printing VSC's peak along every search path (exists: 2.652, 2.679 and
+       2.636 V at 600 lux at tt, ss_cold and ff_hot, CI run of 4678bb7, model); the fix is
+       the packet rule, listed in signoff/pending
    * - S2
      - At 300 lux the tie band lets counts up to 262 step on from 215, so the search runs to
        (7, 6) and backs off one step, locking near 86% of the best power.
@@ -132,7 +139,7 @@ test or run covers the fault and whether it exists in this tree.
      - The search also counts DUMP-high time and compares codes by period and dump time,
        cross-multiplied, since delivered power goes as t_dump/T.
      - logic bench case equal_tr_dump_time (exists); tr_order_errors on the scaled T_R in the
-       model bench (not yet)
+       model bench, 0 at every corner (CI run of 4678bb7, model)
    * - S4
      - In dim light every count saturates and the plan steps on to (7, 7), the code with the
        highest losses, which can drain VSC.
@@ -143,7 +150,7 @@ test or run covers the fault and whether it exists in this tree.
    * - S5
      - A signed threshold error of −60 mV passes a row with only a maximum.
      - medium
-     - The hyst bench prints vh_err_mv and vl_err_mv as magnitudes. tr_err_pct will be a
+     - The hyst bench prints vh_err_mv and vl_err_mv as magnitudes. tr_err_pct is a
        magnitude too.
      - hyst bench (exists); tests/test_hyst.py runs the deck's own measurement on synthetic
        VSC and DUMP waveforms with trips 12 to 25 mV above and below VH and VL, and with a
@@ -154,8 +161,8 @@ test or run covers the fault and whether it exists in this tree.
      - medium
      - ag_core holds the capacitance code in seven latches (ag_lat) that are transparent while
        ph2 is high, ahead of the static shifters.
-     - main bench steps c from 7 to 5 and counts code edges outside ph2 (exists, 0 at every
-       corner in the CI run)
+     - step bench steps c from 7 to 5 and counts code edges outside ph2 (exists, 0 at every
+       corner in the CI run of 4678bb7)
 
 Repairs after the first landing
 -------------------------------

@@ -186,3 +186,13 @@ def code_sources(c, f, vdd):
         level = vdd if unit < c else 0
         lines.append(f"Vc{unit} c{unit}s 0 {level}\nRc{unit} c{unit}s c{unit} 1k")
     return "\n".join(lines)
+
+
+# the whole core from the bench cell, with CIN, supplies, load, ratio pin and code sources
+CELL_CORE = """Xcell vpv 0 pv_cell lux={lux}
+Cin vpv 0 10n
+""" + SUPPLIES + """Vrsel rsels 0 {rsel}
+Rrsel rsels rsel 1k
+{codes}
+Xdut vpv vsc vsca vscd vdd 0 vh vl pd rsel f0 f1 f2 c0 c1 c2 c3 c4 c5 c6 dump ag_core
+"""

@@ -21,11 +21,13 @@ Access, vol. 10, 2022), Sections II and III.
 
 ## Results
 
-Every figure below comes from the schematic netlists (the drawn cells are not yet read in
-place) and from the CI run of a clean clone at commit c14288c (`signoff run
-signoff/alpine_gather.toml`, 50 fixed-seed mismatch samples where a row has them). The design
-notes in doc/notes name the runs behind each block's figures. Rows marked open are listed in
-signoff/pending with their reason.
+Every figure below comes from the CI run of a clean clone at commit 4678bb7 (`signoff run
+signoff/alpine_gather.toml`, 50 fixed-seed mismatch samples where a row has them). The
+transistor figures are from the schematic netlists (the drawn cells are not yet read in
+place); tracking, tr_monotonic and the model's half of model_tr are from the model, fed by
+block runs of the schematic at the same corner; the logic and flow rows are from Icarus and
+the OpenROAD flow. The design notes in doc/notes name the runs behind each block's figures.
+Rows marked open are listed in signoff/pending with their reason.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
@@ -39,15 +41,19 @@ signoff/pending with their reason.
 | wake_up, release in a charge and in a dump | ≤ 20 µs | 5.80, 5.79 | 8.14, 7.79 | 4.41, 4.41 | met |
 | control_power, oscillator at code 7 | ≤ 4 µW | 1.60 | | | met |
 | bias_startup, VDD ramp and PD release | ≤ 20 µs | 0, 1.29 | 0, 1.57 | 0, 0.88 | met |
-| main_dumps, code_in_ph2 (own rows) | ≥ 2, 0 | 2, 0 | 2, 0 | 2, 0 | met |
+| main_dumps, ag_top at 600 lux in 2x, search at its reset code (own row) | ≥ 2 | 2, T_R 77.9 µs | 2, 116.7 µs | 2, 55.4 µs | met |
+| search_held_busy, _cap, _freq, _level, ag_top's main run (own rows) | 1, 0, 0, ±0.11 V | 1, 0, 0, 0.006 | 1, 0, 0, 0.004 | 1, 0, 0, 0.007 | met |
+| code_in_ph2, step bench, c from 7 to 5 (own row) | 0 | 0 | 0 | 0 | met |
 | trip_current, trip_single_rise (own rows) | ≤ 1.05, 1 | 1.0014, 1 | 1.0021, 1 | 1.0010, 1 | met |
 | vh_threshold_nominal, comp_wake_glitches (own rows) | ≤ 30 mV, 0 | 7.1, 0 | 11.1, 0 | 4.2, 0 | met |
 | osc_ratio_low, osc_ratio_high (own rows, DR4) | 1.34 to 1.45 | 1.379 to 1.406 | 1.380 to 1.411 | 1.376 to 1.400 | met |
 | osc_pd_hold (own row, DR9) | ±0.1 V | 0.00 | 0.00 | 0.00 | met |
 | wake_pd_in_dump, wake_dump_held, wake_vsc_held (own rows, DR9) | 0.3 to 2.5 µs, ±0.11 V, ≥ 2.37 V | 1.27, 0.00, 2.716 | 0.57, 0.00, 2.703 | 1.68, 0.00, 2.742 | met |
 | logic_bench, logic_reset (Icarus) | 0 | 0, 0 | | | met |
-| tracking, model_tr, tr_monotonic | | not built | | | open |
-| flow_setup, flow_hold, flow_violations | | not built | | | open |
+| tracking, lowest of 150, 300, 450 and 600 lux (model) | ≥ 97% | 99.18 | 99.32 | 98.44 | met |
+| model_tr, 300 lux, 3x, code (7, 2): model against the whole core | ≤ 10% | 3.88 (56.85 against 54.72 µs) | 3.66 (54.94, 57.03 µs) | 0.99 (54.10, 54.64 µs) | met |
+| tr_monotonic, consecutive codes of the sweep (model) | 0 | 0 | 0 | 0 | met |
+| flow_setup, flow_hold, flow_violations (OpenROAD, slow and fast corners, 5% derate) | ≥ 0 ns, ≥ 0 ns, 0 | 9.626, 0.148, 0 | | | met |
 | pd_current (stretch, at 85 °C) | ≤ 100 nA | 21.6 | 4.1 | 139 (power-down note) | missed at ff_hot |
 | efficiency_stretch (stretch) | ≥ 80% | 71.93 | | | missed |
 
@@ -78,6 +84,43 @@ The bright run (600 lux bench cell, ratio 2x, code (7, 0), the largest packet a 
 visit, its first whole packet from 2.585 V) lifts VSC by 68 mV at tt and 76 mV at ss_cold in
 one packet, past vsc_window_high; the fix is the search's packet rule, with the VSC-window
 work (signoff/pending).
+
+The model bench (`benches/model.py`, model note) simulates at each corner the blocks that the
+model reads (oscillator frequency per code, the stage's slow-switching-limit capacitance,
+switch and unit on-resistances, the comparator's trip points and currents, gate-drive energy),
+then runs ag_model in Icarus over all 64 codes and through one search of the unchanged
+ag_search at each light level. The search locked within 1.6% of the best code everywhere:
+
+| light, ratio | tt: locked, best | ss_cold | ff_hot |
+|---|---|---|---|
+| 150 lux, 3x | (7, 1), (7, 0) 9.31 µW | (6, 2), (7, 1) 9.50 µW | (7, 0), (7, 0) 9.07 µW |
+| 300 lux, 3x | (7, 1), (7, 2) 20.97 µW | (7, 3), (7, 3) 21.19 µW | (7, 1), (7, 1) 20.62 µW |
+| 450 lux, 3x | (7, 3), (7, 3) 32.58 µW | (7, 4), (7, 4) 32.96 µW | (5, 2), (7, 2) 32.27 µW |
+| 600 lux, 2x | (7, 5), (7, 4) 57.64 µW | (7, 6), (7, 5) 57.94 µW | (7, 4), (7, 3) 57.11 µW |
+
+The model's highest VSC during a search, 2.652, 2.679 and 2.636 V at 600 lux (tt, ss_cold,
+ff_hot), is the packet overshoot that the search's packet rule is to bound (signoff/pending).
+
+The main run is ag_top, the whole IP: ag_core with the search's gate-level netlist from the
+flow's own synthesis, which Icarus runs inside ngspice through XSPICE's d_cosim. After reset
+the search holds (0, 0) with BUSY high for its 2 ms settle, so in the run only its reset and
+input synchronisers, clock gate and settle timer act, and the main rows check that BUSY stays
+high and the code lines stay at their reset level. At (0, 0) Cbuff charges fastest in bright
+light, so the bench cell is at 600 lux in 2x; VPV then floats to 1.77 to 1.87 V, above the
+cell's operating range, as it does at any search start. The step bench holds the
+code-in-ph2 row: ag_core from bench sources at 300 lux steps from (7, 2) to (5, 2) at 15 µs
+and ends about 2 µs later.
+
+ag_search goes through the stock OpenROAD flow scripts on the kit's cells (flow/, 1928 cells,
+48,829 µm² of core). The flow bench runs the whole flow, then times the routed design with
+OpenROAD at the kit's slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty, one corner at
+a time, with the flow's SPEF and a 5% derate, and runs the kit's KLayout DRC and LVS on the
+GDS. The DRC leaves out the density rules, which are met by fill at the chip's level: a run
+with them, outside CI, gave only density and fill-coverage markers (9). Setup slack is set by the
+10 ns bound on the asynchronous inputs' wires, not by the 250 ns period. The clock gate's AND
+is mapped to sg13g2_and2_2 in synthesis so that it stays one cell at the root of the gated
+tree. The bench fails if its own synthesis differs from build/synth/ag_search.v, the netlist
+that ag_top runs.
 
 The eff bench picks the code from block runs: it fits the bank's capacitance and the stage's
 fast-switching-limit resistance from stage runs at two frequencies, and averages the power

@@ -58,13 +58,20 @@ error before this rule. Over all pairs rather than consecutive ones the same rul
 about fifty pairs a corner, codes within about 1% whose crossing packets overshoot VH by
 different amounts; the bench prints that count as `tr_order_errors_any_pair`.
 
-`tr_err_pct` compares the model's mean T_R at 300 lux, 3x, code (7, 2) with one whole-core
+`tr_err_pct` compares the model's mean T_R at 450 lux, 3x, code (7, 4) with one whole-core
 transistor run at the same light and code (the bench cell, from the model's VPV by .ic, T_R
-taken between the first two DUMP falls, both at the lower trip).
+taken between the first two DUMP falls, both at the lower trip). The run's cost goes with
+the oscillator edges it simulates. Code 4 (478 kHz) gives about 16 switching periods a T_R
+at 450 lux, so one period of quantisation is 6%. It was chosen over code 2 at 300 lux, where
+the attempts below were made, because the planted oscillator fault maps code 2 to code 6's
+capacitors: in the CI run of 4678bb7 the fault's whole-core run at 935 kHz took over 20 minutes
+a corner, while code 4 maps to code 0 and runs faster under the fault than without it. At
+(7, 4) and 450 lux the model gave 37.66, 37.53 and 38.43 µs against the core's 38.64, 37.86
+and 38.82 µs at tt, ss_cold and ff_hot (2.5, 0.9 and 1.0%, `signoff sim`, schematic).
 
 ## The T_R comparison, three attempts
 
-All at tt, `signoff sim` of the model bench, schematic netlists:
+All at tt, 300 lux, code (7, 2), `signoff sim` of the model bench, schematic netlists:
 
 | attempt | change | model T_R | core T_R | tr_err_pct |
 |---|---|---|---|---|
