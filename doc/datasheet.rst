@@ -16,7 +16,7 @@ vol. 10, 2022), Sections II and III.
 The plot above is the whole IP (ag_top, the gate-level search co-simulated in Icarus) from
 the bench cell at 600 lux in 2x, right after reset, when the search holds its first code
 (0, 0): Cbuff charges from VL to VH, DUMP pulses and the cycle repeats (main bench at tt in
-the CI run of 4678bb7, schematic; `make sim` draws the same plot).
+the CI run of 42cf200, schematic; `make sim` draws the same plot).
 
 Pins
 ----
@@ -105,7 +105,7 @@ I_S = 119 nA), R_S = 2 kΩ and R_SH = 20 MΩ.
 Results
 -------
 
-Every figure in this table comes from the CI run of a clean clone at commit 4678bb7
+Every figure in this table comes from the CI run of a clean clone at commit 42cf200
 (`signoff run signoff/alpine_gather.toml`, the specification's table of that run). The
 transistor rows are simulated on the schematic netlists with estimated wire loads; the four
 drawn cells pass their own rows extracted (README) but are not yet read in place, so no
@@ -182,11 +182,11 @@ samples.
      - 99.32%
      - 98.44%
      - model
-   * - model T_R against the whole core, 300 lux, (7, 2)
+   * - model T_R against the whole core, 450 lux, (7, 4)
      - ≤ 10%
-     - 3.88%
-     - 3.66%
-     - 0.99%
+     - 2.52%
+     - 0.87%
+     - 1.01%
      - model and schematic
    * - T_R order errors over the sweep
      - 0
@@ -244,7 +244,7 @@ Tracking: delivered power at the code the search locks and the best of the 64 co
 .. image:: plots/tracking.png
 
 The three curves are drawn by doc/plot_curves.py (`make curves`) from the model bench's run
-at tt in the CI run of 4678bb7: its block figures, its sweeps and its searches; the first
+at tt in the CI run of 42cf200: its block figures, its sweeps and its searches; the first
 curve reruns the model on those figures with VPV held. They come from the model.
 
 Layouts of the four drawn cells (Magic scripts in layout/, `make plots`):

@@ -28,7 +28,7 @@ test or run covers the fault and whether it exists in this tree.
      - logic bench case with the optimum at f ≥ 2, C·f checked along the path (exists);
        oscillator ratios in the osc bench at every corner (exists); model bench, locking at
        f = 3 to 6 at 450 and 600 lux with 98.4 to 100% tracking at every corner (CI run of
-       4678bb7, model); planted fault search_bank_restart (c = 0 after a frequency step) fails
+       42cf200, model); planted fault search_bank_restart (c = 0 after a frequency step) fails
        the logic bench
    * - DR2
      - A fixed-ratio converter pulls VPV below the cell's MPP, so cell power at lock is 88 to 92%
@@ -38,7 +38,7 @@ test or run covers the fault and whether it exists in this tree.
        quantity T_R measures. The cell-side ratio is printed beside it and gates nothing.
      - model bench sweeping all 64 codes per light level and corner; tracking 99.18, 99.32
        and 98.44% at tt, ss_cold and ff_hot, cell-side ratio printed beside it (CI run of
-       4678bb7, model)
+       42cf200, model)
    * - DR3
      - Charge arrives in ph2 packets, so every T_R is a whole number of switching periods
        (3 to 10 at 600 lux), and a narrow tie band stops the search on a rising slope.
@@ -49,7 +49,7 @@ test or run covers the fault and whether it exists in this tree.
      - logic bench case with counts dithered by one switching period (exists); transistor T_R
        run at 600 lux and model runs over phase seeds (not yet); the model bench moves charge
        packet by packet with the phase free against CLK and compares its T_R with a
-       whole-core run at 300 lux within 0.99 to 3.88% (CI run of 4678bb7)
+       whole-core run at 450 lux within 0.87 to 2.52% (CI run of 42cf200)
    * - DR4
      - A binary capacitor bank at constant current gives linear period steps (ratios 1.15 to
        2.29), which breaks DR1's wrap and leaves no code near 20 µW at 0.9 V.
@@ -123,7 +123,7 @@ test or run covers the fault and whether it exists in this tree.
      - Open. The lever (raising the lowest oscillator frequencies, or splitting each bank in
        two halves in antiphase) is to be chosen with the model.
      - model bench printing VSC's peak along every search path (exists: 2.652, 2.679 and
-       2.636 V at 600 lux at tt, ss_cold and ff_hot, CI run of 4678bb7, model); the fix is
+       2.636 V at 600 lux at tt, ss_cold and ff_hot, CI run of 42cf200, model); the fix is
        the packet rule, listed in signoff/pending
    * - S2
      - At 300 lux the tie band lets counts up to 262 step on from 215, so the search runs to
@@ -139,7 +139,7 @@ test or run covers the fault and whether it exists in this tree.
      - The search also counts DUMP-high time and compares codes by period and dump time,
        cross-multiplied, since delivered power goes as t_dump/T.
      - logic bench case equal_tr_dump_time (exists); tr_order_errors on the scaled T_R in the
-       model bench, 0 at every corner (CI run of 4678bb7, model)
+       model bench, 0 at every corner (CI run of 42cf200, model)
    * - S4
      - In dim light every count saturates and the plan steps on to (7, 7), the code with the
        highest losses, which can drain VSC.
@@ -162,7 +162,7 @@ test or run covers the fault and whether it exists in this tree.
      - ag_core holds the capacitance code in seven latches (ag_lat) that are transparent while
        ph2 is high, ahead of the static shifters.
      - step bench steps c from 7 to 5 and counts code edges outside ph2 (exists, 0 at every
-       corner in the CI run of 4678bb7)
+       corner in the CI run of 42cf200)
 
 Repairs after the first landing
 -------------------------------
@@ -177,7 +177,10 @@ Repairs after the first landing
      - trtol 0.3 in every whole-core deck (convergence note)
      - eff, main and wake at every corner in CI; perturbed eff copies, 3 of 3 at tt and
        ss_cold, 2 at ff_hot, and 3 of 3 at tt with the phase-aligned window (71.72% each with the
-       sg13g2_dlhrq_1 latches, 71.93 to 71.94% with ag_lat; convergence note); main and wake copies, 3 of 3 each at tt with the code in ag_lat
+       sg13g2_dlhrq_1 latches, 71.93 to 71.94% with ag_lat; convergence note); main and wake copies, 3 of 3 each at tt with the code in ag_lat;
+       with ag_top as the main deck, main and step copies 3 of 3 each at tt, two dumps in each
+       main copy (`make perturb` with PERTURB_DECKS="main step", the tree of 42cf200). No
+       copies of the model bench's whole-core T_R deck were run
    * - 2, ag_ls flip margin
      - fixed (shifter note)
      - ls bench, ls_flip with 50 samples at every corner on the drawn cell (ag_ls
@@ -203,8 +206,10 @@ Repairs after the first landing
        280 nA with flip-flops (power-down note)
      - pd bench in CI
    * - 9, simulation cost
-     - CI on a clean clone of c14288c took 24.3 minutes on 8 cores and 145.4 minutes of
-       signoff CPU (56.0 and 356.6 at 94ea584 on an earlier machine, which ran the unchanged
+     - CI on a clean clone of 42cf200, with the model, flow, ag_top and step benches and three
+       planted faults, took 35.3 minutes on 8 cores and 221.8 minutes of signoff CPU (the
+       30-minute aim stands in signoff/pending). CI on a clean clone of c14288c took 24.3
+       minutes and 145.4 minutes of signoff CPU (56.0 and 356.6 at 94ea584 on an earlier machine, which ran the unchanged
        osc and deadtime benches at about half this speed; 115 minutes at 765264f, 120.6 at
        05111b9): the code register in seven nine-device ag_lat on one ph2 inverter in place
        of sg13g2_dlhrq_1 (14% less CPU for the eff bench at tt), hyst and trip decks at

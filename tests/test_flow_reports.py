@@ -102,12 +102,12 @@ def test_timing_figure_printed_twice_fails():
 # KLayout results database
 
 def test_drc_known_answer():
-    assert flow.drc_count(CASES / "flow_drc.lyrdb") == (2, 2)
+    assert flow.drc_count(CASES / "flow_drc_report.xml") == (2, 2)
 
 
 def test_drc_garbled_fails():
     with pytest.raises(flow.ReportError):
-        flow.drc_count(CASES / "flow_drc_garbled.lyrdb")
+        flow.drc_count(CASES / "flow_drc_garbled.xml")
 
 
 def test_drc_missing_fails(tmp_path):

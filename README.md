@@ -21,7 +21,7 @@ Access, vol. 10, 2022), Sections II and III.
 
 ## Results
 
-Every figure below comes from the CI run of a clean clone at commit 4678bb7 (`signoff run
+Every figure below comes from the CI run of a clean clone at commit 42cf200 (`signoff run
 signoff/alpine_gather.toml`, 50 fixed-seed mismatch samples where a row has them). The
 transistor figures are from the schematic netlists (the drawn cells are not yet read in
 place); tracking, tr_monotonic and the model's half of model_tr are from the model, fed by
@@ -51,7 +51,7 @@ Rows marked open are listed in signoff/pending with their reason.
 | wake_pd_in_dump, wake_dump_held, wake_vsc_held (own rows, DR9) | 0.3 to 2.5 µs, ±0.11 V, ≥ 2.37 V | 1.27, 0.00, 2.716 | 0.57, 0.00, 2.703 | 1.68, 0.00, 2.742 | met |
 | logic_bench, logic_reset (Icarus) | 0 | 0, 0 | | | met |
 | tracking, lowest of 150, 300, 450 and 600 lux (model) | ≥ 97% | 99.18 | 99.32 | 98.44 | met |
-| model_tr, 300 lux, 3x, code (7, 2): model against the whole core | ≤ 10% | 3.88 (56.85 against 54.72 µs) | 3.66 (54.94, 57.03 µs) | 0.99 (54.10, 54.64 µs) | met |
+| model_tr, 450 lux, 3x, code (7, 4): model against the whole core | ≤ 10% | 2.52 (37.66 against 38.64 µs) | 0.87 (37.53, 37.86 µs) | 1.01 (38.43, 38.82 µs) | met |
 | tr_monotonic, consecutive codes of the sweep (model) | 0 | 0 | 0 | 0 | met |
 | flow_setup, flow_hold, flow_violations (OpenROAD, slow and fast corners, 5% derate) | ≥ 0 ns, ≥ 0 ns, 0 | 9.626, 0.148, 0 | | | met |
 | pd_current (stretch, at 85 °C) | ≤ 100 nA | 21.6 | 4.1 | 139 (power-down note) | missed at ff_hot |
@@ -136,14 +136,15 @@ kit's devices at the time points that cluster at each phase edge, so the cost go
 edges simulated and the devices in the deck (simulation-cost note). The eff bench at tt took
 1253 s of CPU in all and 16.9 minutes (`signoff sim`, schematic, the circuit of c14288c, with
 all eight oscillator codes run).
-`.ci/run` on a clean clone of c14288c took 24.3 minutes on 8 cores, and signoff's CPU time
-was 145.4 minutes in all (alpine_gather 134.7, of it the eff bench 65.3, whose longest run
-took 22.4 minutes and set the run's length). It ended in SIGNOFF OPEN for alpine_gather and
-SIGNOFF PASS for each drawn cell. The same run of 94ea584 took 56.0 and 356.6 minutes on an
-earlier machine; there the osc and deadtime benches, which this change left as they were,
-took 19 and 24 minutes of CPU against 9.1 and 11.9 here, so this machine runs the same work
-about twice as fast; the rest of the drop, about a sixth of the CPU, is the code register,
-the small decks' steps and the eff bench's oscillator runs (simulation-cost note).
+`.ci/run` on a clean clone of 42cf200 took 35.3 minutes on 8 cores, and signoff's CPU time
+was 221.8 minutes in all (alpine_gather 212.7: eff 63.3, model 39.7, main 14.5, wake 12.3,
+deadtime 11.3, osc 9.7, hyst 9.4, flow 4.3, step 4.4, and 33.9 outside the benches, most of
+it the planted faults' reruns). The spec check took 25.1 minutes, set by the eff bench's
+longest run (23.8 minutes), and the three planted faults 9.3 minutes. It ended in SIGNOFF
+OPEN for alpine_gather, with all three planted faults caught, and SIGNOFF PASS for each drawn
+cell. That is within the project's 60-minute target but not its 30-minute aim, which stands
+in signoff/pending. The CI run of c14288c, before the model, flow, ag_top and step benches and
+the two new faults, took 24.3 minutes and 145.4 CPU minutes (simulation-cost note).
 
 ## Blocks
 

@@ -64,10 +64,11 @@ taken between the first two DUMP falls, both at the lower trip). The run's cost 
 the oscillator edges it simulates. Code 4 (478 kHz) gives about 16 switching periods a T_R
 at 450 lux, so one period of quantisation is 6%. It was chosen over code 2 at 300 lux, where
 the attempts below were made, because the planted oscillator fault maps code 2 to code 6's
-capacitors: in the CI run of 4678bb7 the fault's whole-core run at 935 kHz took over 20 minutes
-a corner, while code 4 maps to code 0 and runs faster under the fault than without it. At
+capacitors: in the CI run of 4678bb7 the fault's whole-core runs at 935 kHz took 18 minutes
+at tt and ss_cold side by side, and 36 minutes at ff_hot without reaching their end, when
+that CI run was stopped. Code 4 maps to code 0 and runs faster under the fault than without it. At
 (7, 4) and 450 lux the model gave 37.66, 37.53 and 38.43 µs against the core's 38.64, 37.86
-and 38.82 µs at tt, ss_cold and ff_hot (2.5, 0.9 and 1.0%, `signoff sim`, schematic).
+and 38.82 µs at tt, ss_cold and ff_hot (2.5, 0.9 and 1.0%, CI run of 42cf200, schematic).
 
 ## The T_R comparison, three attempts
 

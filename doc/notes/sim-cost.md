@@ -96,6 +96,17 @@ work runs about twice as fast, and the changes above take about a sixth off the 
 machine as slow as that one, the same ratio puts this CI at about 300 CPU minutes and 50
 minutes (an estimate, not a run).
 
+## CI with the model, the flow and ag_top
+
+`.ci/run` on a clean clone of 42cf200 took 35.3 minutes and 221.8 minutes of signoff CPU. The
+new benches cost: model 39.7 CPU minutes over three corners (each corner's block runs, 512
+code measurements and four searches in Icarus, and one whole-core T_R run of about 45 µs at
+478 kHz), main on ag_top 14.5, flow 4.3 and step 4.4 (the old main deck took 21.9). The
+planted faults took 9.3 minutes after the spec check, most of it the oscillator fault's three
+reruns of the model bench, two corners at a time. With the T_R run at code (7, 2) that phase
+ran past 54 minutes in the CI run of 4678bb7 before it was stopped, since the fault moves
+code 2 to 935 kHz (model note).
+
 ## What was not changed
 
 - The solver settings of the whole-core decks stay as the convergence note gives them;
