@@ -29,10 +29,12 @@ KLAYOUT_TECH = KIT / "libs.tech" / "klayout" / "tech"
 DESIGN = "ag_search"
 NUM_CORES = "2"
 
-# time-outs in seconds
-FLOW_TIMEOUT = 600
-STA_TIMEOUT = 120
-DECK_TIMEOUT = 600
+# Time-outs in seconds, several times what each step took in CI beside the ngspice benches
+# (the whole bench took under 7 minutes), so that a slower machine does not trip them; the
+# bench's own 60 minutes bound them all
+FLOW_TIMEOUT = 2400
+STA_TIMEOUT = 600
+DECK_TIMEOUT = 1800
 
 # CTS dummy loads have an open output, so no parasitics are read for them
 DUMMY_LOAD = re.compile(r"^clkload\d+/\w+$")
