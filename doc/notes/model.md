@@ -42,7 +42,15 @@ Nothing is kept between runs.
 | c_plate | the plate capacitor of ag_capbank in the netlist |
 
 Without a parameter file the model holds the rounded figures of the tt block runs. This is the
-environment of the logic bench.
+environment of the logic bench. With these figures every count of its case "dim light, the
+first counts saturated" saturated at 85 lux, so the case now runs at 100 lux, where (0, 0) and
+(1, 0) saturate and (2, 0) does not. With rough figures written before the first block runs,
+the case "search at 300 lux" locked 1.6% short of its best count and failed its 99% check;
+with the tt figures it passes.
+
+A code whose oscillator runs far slower than its nominal period (as under the planted decoder
+fault) stopped the osc deck's measure, whose window is five nominal periods; such a code now
+gets a second run five periods of code 0 long (measure/blocks.py).
 
 ## What the bench prints
 
