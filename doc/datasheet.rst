@@ -102,6 +102,10 @@ Operating conditions
 The bench cell is a photocurrent of 0.1 µA a lux with one diode (n·N·V_T = 0.3102 V,
 I_S = 119 nA), R_S = 2 kΩ and R_SH = 20 MΩ.
 
+A transient of ag_core needs reltol 1e-4 or tighter for correct results. At ngspice's
+default the converter silently loses flying-capacitor charge at phase edges and VSC can stop
+short of VH, so the run is wrong, not only at risk of stopping.
+
 Results
 -------
 
@@ -176,7 +180,8 @@ samples.
      - 1.57 µs
      - 0.88 µs
      - schematic
-   * - tracking, lowest of 150 to 600 lux
+   * - tracking (delivered power at the locked code over the best of the 64 codes), lowest
+       of 150 to 600 lux
      - ≥ 97%
      - 99.18%
      - 99.32%
@@ -225,6 +230,11 @@ phase, VPV held at 0.9 V and the code picked from block runs so that the load ta
 bench's bright case, the largest packet that a search may visit; the efficiency window itself
 stays under 2.60 V. The search's packet rule, which keeps a bright search off that code, is
 the open fix (README, signoff/pending).
+
+In 3x the search holds the cell below its maximum power point, and the cell then gives as
+little as 89.98, 89.73 and 93.86% of its maximum power at 450 lux at tt, ss_cold and
+ff_hot (model bench, track_cell_pct, model; `signoff sim` at each corner on the tree of
+a18e894, whose tracking and model_tr figures equal this table's).
 
 Curves
 ------

@@ -50,7 +50,7 @@ Rows marked open are listed in signoff/pending with their reason.
 | osc_pd_hold (own row, DR9) | ±0.1 V | 0.00 | 0.00 | 0.00 | met |
 | wake_pd_in_dump, wake_dump_held, wake_vsc_held (own rows, DR9) | 0.3 to 2.5 µs, ±0.11 V, ≥ 2.37 V | 1.27, 0.00, 2.716 | 0.57, 0.00, 2.703 | 1.68, 0.00, 2.742 | met |
 | logic_bench, logic_reset (Icarus) | 0 | 0, 0 | | | met |
-| tracking, lowest of 150, 300, 450 and 600 lux (model) | ≥ 97% | 99.18 | 99.32 | 98.44 | met |
+| tracking (delivered power at the locked code over the best of the 64 codes), lowest of 150, 300, 450 and 600 lux (model) | ≥ 97% | 99.18 | 99.32 | 98.44 | met |
 | model_tr, 450 lux, 3x, code (7, 4): model against the whole core | ≤ 10% | 2.52 (37.66 against 38.64 µs) | 0.87 (37.53, 37.86 µs) | 1.01 (38.43, 38.82 µs) | met |
 | tr_monotonic, consecutive codes of the sweep (model) | 0 | 0 | 0 | 0 | met |
 | flow_setup, flow_hold, flow_violations (OpenROAD, slow and fast corners, 5% derate) | ≥ 0 ns, ≥ 0 ns, 0 | 9.626, 0.148, 0 | | | met |
@@ -98,6 +98,12 @@ ag_search at each light level. The search locked within 1.6% of the best code ev
 | 450 lux, 3x | (7, 3), (7, 3) 32.58 µW | (7, 4), (7, 4) 32.96 µW | (5, 2), (7, 2) 32.27 µW |
 | 600 lux, 2x | (7, 5), (7, 4) 57.64 µW | (7, 6), (7, 5) 57.94 µW | (7, 4), (7, 3) 57.11 µW |
 
+In 3x the search holds the cell below its maximum power point, because at a fixed ratio the
+highest delivered power comes at a lower VPV, and the cell then gives as little as 89.98,
+89.73 and 93.86% of its maximum power at 450 lux at tt, ss_cold and ff_hot (the model
+bench's track_cell_pct, model, from `signoff sim` of the model bench at each corner on the
+tree of a18e894, whose tracking and model_tr figures equal those of the CI run of 42cf200).
+
 The model's highest VSC during a search, 2.652, 2.679 and 2.636 V at 600 lux (tt, ss_cold,
 ff_hot), is the packet overshoot that the search's packet rule is to bound (signoff/pending).
 
@@ -128,14 +134,19 @@ over Cbuff's charge from VL to VH (converter note). Its predictions came within 
 whole core at tt (19.30 against 19.26 µW), 1.4% at ss_cold (20.57 against 20.28 µW) and 1.1%
 at ff_hot (19.78 against 19.56 µW).
 
-The whole-core benches (eff, main, wake) run with a tighter truncation-error control,
-`option method=gear reltol=1e-4 trtol=0.3`, because with ngspice's default a Newton
-iteration at a fast oscillator edge that is no breakpoint can end in NaN and stop the run
-(doc/notes/convergence.md). Nearly all of a whole-core run's CPU goes to evaluating the
-kit's devices at the time points that cluster at each phase edge, so the cost goes with the
-edges simulated and the devices in the deck (simulation-cost note). The eff bench at tt took
-1253 s of CPU in all and 16.9 minutes (`signoff sim`, schematic, the circuit of c14288c, with
-all eight oscillator codes run).
+The whole-core benches (eff, main, wake) run with `option method=gear reltol=1e-4
+trtol=0.3`. A transient of ag_core needs reltol 1e-4 or tighter for correct results, with
+trapezoidal or gear integration alike. At ngspice's default reltol (1e-3) the converter
+silently loses flying-capacitor charge at phase edges and VSC can stop short of VH while the
+run goes on, so a testbench that simulates the shipped views at the defaults can show a
+converter that does not work. At the default a Newton iteration at a fast oscillator edge
+that is no breakpoint can also end in NaN and stop the run (doc/notes/convergence.md).
+
+Nearly all of a whole-core run's CPU goes to evaluating the kit's devices at the time points
+that cluster at each phase edge, so the cost goes with the edges simulated and the devices in
+the deck (simulation-cost note). The eff bench at tt took 1253 s of CPU in all and 16.9
+minutes (`signoff sim`, schematic, the circuit of c14288c, with all eight oscillator codes
+run).
 `.ci/run` on a clean clone of 42cf200 took 35.3 minutes on 8 cores, and signoff's CPU time
 was 221.8 minutes in all (alpine_gather 212.7: eff 63.3, model 39.7, main 14.5, wake 12.3,
 deadtime 11.3, osc 9.7, hyst 9.4, flow 4.3, step 4.4, and 33.9 outside the benches, most of
